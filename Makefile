@@ -1,9 +1,11 @@
-# abbintdiff benches and sign-off
+# abbintdiff benches, layout and sign-off
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CORNER ?= tt
+PYTHON_EXE ?= python3
+LAYOUT := layout/intcore.py layout/ota_int.py layout/reset.py layout/draw.py
 
-.PHONY: function sim check unit netlists pending clean
+.PHONY: function sim check unit netlists layout extracted picture crossings pending clean
 
 # function bench at one corner
 function:
@@ -22,12 +24,34 @@ build/netlist/intcore.spice: cells/ota_int.spice cells/reset.spice cells/intcore
 	@cat $^ >> $@
 	@echo "wrote $@"
 
+# the drawn core
+layout: build/gds/intcore.gds
+
+build/gds/intcore.gds: $(LAYOUT)
+	$(PYTHON_EXE) layout/intcore.py $@
+
+# the drawn core extracted by Magic, its parallel fingers merged so that transients run in CI time
+extracted: build/extracted/intcore.merged.spice
+
+build/extracted/intcore.merged.spice: build/gds/intcore.gds build/netlist/intcore.spice scripts/merge_parallel.py
+	signoff extract layout/magic.toml intcore
+	python3 scripts/merge_parallel.py build/extracted/intcore.spice $@
+
+# picture of the drawn core for the datasheet
+picture: layout
+	$(PYTHON_EXE) layout/picture.py build/gds/intcore.gds doc/intcore.png
+
+# each block's short benches at the crossed corners, recorded in doc/crossings.rst
+crossings: netlists layout extracted
+	python3 crossings/run.py
+
 # unit tests of the measurement scripts
 unit:
 	python3 tests/test_noise_shares.py
+	python3 tests/test_merge_parallel.py
 
 # whole sign-off of every configuration, then the open rows
-check: unit netlists
+check: unit netlists layout extracted
 	@for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  signoff run $$config || exit $$?; \

@@ -10,6 +10,8 @@ isen vcm in dc {idc} ac 1
 .control
 set num_threads=1
 op
+let offset = 1e3*abs(v(xdut.vint)-v(vcm))
+set vint_offset = $&offset
 
 * sweep the transimpedance
 ac dec 40 100 30Meg
@@ -24,5 +26,6 @@ let gain_mohm = zmid/1e6
 echo "gain_mohm = $&gain_mohm"
 echo "f_low_hz = $&flow"
 echo "f_high_hz = $&fhigh"
+echo "vint_offset_mv = $vint_offset"
 .endc
 .end

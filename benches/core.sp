@@ -3,25 +3,14 @@
 .include $ROOT/cells/vcm.spice
 .include $ROOT/cells/ota_diff.spice
 .include $ROOT/cells/differentiator.spice
-.param cload=10p csensor=5p
+.include $ROOT/benches/fixture.inc
 vdd vdd 0 {vdd}
-
-* reference current, enable and trim code 4
-iref vdd iref_pin 10u
-rref vdd iref_pin 10Meg
 ren vdd en 1k
-rtrim2 vdd trim2 1k
-rtrim1 0 trim1 1k
-rtrim0 0 trim0 1k
-
-* sensor and output load
-csen in vcm {csensor}
 isen vcm in dc 0
-cout out 0 {cload}
 
 * core under test with its amplifier output opened, bias and differentiator around it
 xbias iref_pin en ib_int ib_diff ib_vcm ib_rst vdd 0 bias
-xvcm ib_vcm vcm vcm vcmf vrefl vrefh vdd 0 vcm
+xvcm ib_vcm vcm vcm vcmf vrefl vrefh rep rep vdd 0 vcm
 xcore in vint drive vint vcm vcmf vrefl vrefh ib_int ib_rst vdd 0 intcore
 xdiff vint out out vcm trim2 trim1 trim0 ib_diff vdd 0 differentiator
 vprobe drive vint dc 0 ac 0

@@ -1,29 +1,20 @@
-* loops: phase margin of the three amplifiers, Tian's method
+* loops: phase margin of every amplifier loop, Tian's method
 .include $ROOT/cells/intcore.spice
 .include $ROOT/cells/differentiator.spice
-.param cload=10p csensor=5p
+.include $ROOT/benches/fixture.inc
 vdd vdd 0 {vdd}
-
-* reference current, enable and trim code 4
-iref vdd iref_pin 10u
-rref vdd iref_pin 10Meg
 ren vdd en 1k
-rtrim2 vdd trim2 1k
-rtrim1 0 trim1 1k
-rtrim0 0 trim0 1k
-
-* sensor and output load
-csen in vcm {csensor}
 isen vcm in dc 0
-cout out 0 {cload}
 
-* channel as in abbintdiff, each amplifier output opened by a probe
+* channel as in abbintdiff, each loop opened by a probe
 xbias iref_pin en ib_int ib_diff ib_vcm ib_rst vdd 0 bias
-xvcm ib_vcm vcm vcm_drive vcmf vrefl vrefh vdd 0 vcm
+xvcm ib_vcm vcm vcm_drive vcmf vrefl vrefh servo_drive servo_sense vdd 0 vcm
 xcore in vint integrator_drive vint vcm vcmf vrefl vrefh ib_int ib_rst vdd 0 intcore
 xdiff vint out differentiator_drive vcm trim2 trim1 trim0 ib_diff vdd 0 differentiator
 vprobe_vcm vcm_drive vcm dc 0 ac 0
 iprobe_vcm 0 vcm_drive dc 0 ac 0
+vprobe_servo servo_drive servo_sense dc 0 ac 0
+iprobe_servo 0 servo_drive dc 0 ac 0
 vprobe_integrator integrator_drive vint dc 0 ac 0
 iprobe_integrator 0 integrator_drive dc 0 ac 0
 vprobe_differentiator differentiator_drive out dc 0 ac 0
@@ -35,11 +26,11 @@ op
 
 * measure each loop with the sensor, then the integrator without it
 set pass = 0
-foreach loop vcm integrator differentiator nosensor
+foreach loop vcm servo integrator differentiator nosensor
   let next = $pass + 1
   set pass = $&next
   set probe = $loop
-  if $pass = 4
+  if $pass = 5
     set probe = integrator
     alter csen 1e-18
   end

@@ -1,25 +1,15 @@
 * servo: phase margin of the active-reset loop, Tian's method
 .include $ROOT/cells/intcore.spice
 .include $ROOT/cells/differentiator.spice
-.param cload=10p csensor=5p idc=0
+.include $ROOT/benches/fixture.inc
+.param idc=0
 vdd vdd 0 {vdd}
-
-* reference current, enable and trim code 4
-iref vdd iref_pin 10u
-rref vdd iref_pin 10Meg
 ren vdd en 1k
-rtrim2 vdd trim2 1k
-rtrim1 0 trim1 1k
-rtrim0 0 trim0 1k
-
-* sensor with its DC current, output load
-csen in vcm {csensor}
 isen vcm in dc {idc}
-cout out 0 {cload}
 
 * channel as in abbintdiff, reset input opened by a probe
 xbias iref_pin en ib_int ib_diff ib_vcm ib_rst vdd 0 bias
-xvcm ib_vcm vcm vcm vcmf vrefl vrefh vdd 0 vcm
+xvcm ib_vcm vcm vcm vcmf vrefl vrefh rep rep vdd 0 vcm
 xcore in vint vint sense vcm vcmf vrefl vrefh ib_int ib_rst vdd 0 intcore
 xdiff vint out out vcm trim2 trim1 trim0 ib_diff vdd 0 differentiator
 vprobe vint sense dc 0 ac 0

@@ -3,16 +3,25 @@
 .include $ROOT/cells/differentiator.spice
 .include $ROOT/cells/abbintdiff.spice
 .include $ROOT/benches/channel.inc
-.param idc=0
+.param idc=0 peak=250n
 vdd vdd 0 {vdd}
+
 * tone in cosine phase from the operating point, so that the integrator carries no offset
-bsen vcm in i={idc}+250n*cos(2*pi*1e5*time)*u(time-1p)
+bsen vcm in i={idc}+{peak}*cos(2*pi*1e5*time)*u(time-1p)
+iprobe vcm in dc 0 ac 1
 .option reltol=1e-5 method=gear
 .save v(out)
 
 .control
 set num_threads=1
+
+* set the tone for 0.5 Vpp at OUT from this run's gain at 100 kHz
 op
+ac lin 1 100k 100k
+let peak_a = 0.25/mag(v(out))
+echo "tone peak $&peak_a A"
+alterparam peak = $&peak_a
+reset
 
 * settle 3 periods, keep 10 on a uniform 10 ns grid
 tran 10n 130u 30u 50n

@@ -29,4 +29,10 @@ xmrst srst mirror VSS VSS sg13_hv_nmos w=2u l=4u
 * disable switches
 xmoffref IREF enb VSS VSS sg13_hv_nmos w=4u l=0.45u ; 10 uA at a few mV
 xmoffmirror mirror enb VSS VSS sg13_hv_nmos w=2u l=0.45u
+
+* PMOS bias lines parked at VDD while disabled, so no diode floats down
+xmoffint IB_INT EN VDD VDD sg13_hv_pmos w=1u l=0.4u
+xmoffdiff IB_DIFF EN VDD VDD sg13_hv_pmos w=1u l=0.4u
+xmoffvcm IB_VCM EN VDD VDD sg13_hv_pmos w=1u l=0.4u
+xmoffrst IB_RST EN VDD VDD sg13_hv_pmos w=1u l=0.4u
 .ends

@@ -9,8 +9,4 @@ xcf IN VINT cap_cmim w=25.8u l=25.8u          ; C_F = 1 p, the unit of C_D
 
 * active reset
 xreset IN SENSE VCM VREFL VREFH IB_RST VDD VSS reset
-
-* wire loads
-xwin IN VSS cparasitic c=150f                 ; electrode route and pad
-xwint VINT VSS cparasitic c=60f
 .ends

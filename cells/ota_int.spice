@@ -15,9 +15,6 @@ XM2 X2 INP TAIL TAIL sg13_hv_pmos w=1200u l=0.5u ng=120 ; 80 uA, gm 1.7 mS for e
 XM3 X1 X1 VSS VSS sg13_hv_nmos w=20u l=4u ng=2 ; long channel for low gm and flicker
 XM4 X2 X1 VSS VSS sg13_hv_nmos w=20u l=4u ng=2 ; long channel for low gm and flicker
 
-* wiring estimate
-XCX2 X2 VSS cparasitic c=20f ; route of the first-stage output
-
 * second stage
 XM6 OUT X2 VSS VSS sg13_hv_nmos w=160u l=0.5u ng=16 ; gm 3.5 mS into the 11 pF load
 XM7 OUT IBIAS VDD VDD sg13_hv_pmos w=10u l=1u ng=1 m=25 ; 250 uA

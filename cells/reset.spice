@@ -22,10 +22,10 @@ xm1 fd1 tap tailf tailf sg13_hv_pmos w=10u l=10u
 xm2 fd2 VCM tailf tailf sg13_hv_pmos w=10u l=10u
 xnd1 fd1 fd1 VSS VSS sg13_hv_nmos w=2u l=10u m=25
 xnd2 fd2 fd2 VSS VSS sg13_hv_nmos w=2u l=10u m=25
-xno1 gaten fd1 VSS VSS sg13_hv_nmos w=2u l=10u  ; 1/25 of the pair current
-xno2 fm fd2 VSS VSS sg13_hv_nmos w=2u l=10u
-xpm1 fm fm VDD VDD sg13_hv_pmos w=2u l=10u
-xpm2 gaten fm VDD VDD sg13_hv_pmos w=2u l=10u
+xno1 gaten fd1 VSS VSS sg13_hv_nmos w=5.6u l=28u ; 1/25 of the pair current, 8 units of area for the VINT offset
+xno2 fm fd2 VSS VSS sg13_hv_nmos w=5.6u l=28u
+xpm1 fm fm VDD VDD sg13_hv_pmos w=5.6u l=28u
+xpm2 gaten fm VDD VDD sg13_hv_pmos w=5.6u l=28u
 
 * boost, low side pulls the gates down
 xbl1 bld VINT tailbl VDD sg13_hv_pmos w=4u l=2u
@@ -39,12 +39,32 @@ xbh2 VDD VREFH tailbh VSS sg13_hv_nmos w=4u l=2u
 xbhp1 bhd bhd VDD VDD sg13_hv_pmos w=2u l=4u
 xbhp2 gaten bhd VDD VDD sg13_hv_pmos w=1u l=4u     ; 10 nA into 30 p
 
-* start-up precharge of the gate node to its quiescent level
-xprep qrep IBIAS VDD VDD sg13_hv_pmos w=1u l=10u m=20    ; 400 nA, charges the 30 p gate node in 0.2 ms
-xmrep qrep qrep VCM VSS sg13_hv_nmos w=520u l=1u ng=10  ; follower density, source at mid-rail
-xptim timer IBIAS VDD VDD sg13_hv_pmos w=1u l=10u m=1    ; 20 nA into the timer capacitor
-xctim timer VSS cap_cmim w=48u l=48u                     ; 3.5 p, switch opens about 0.3 ms after bias
-xspre gaten timer qrep VDD sg13_hv_pmos w=4u l=0.4u   ; off once the timer nears the gate level
+* quiescent replica of the follower, source at mid-rail
+xprep qrep IBIAS VDD VDD sg13_hv_pmos w=1u l=10u         ; 20 nA, half the level shift's, centres the window
+xmrep qrep qrep VCM VSS sg13_hv_nmos w=52u l=1u          ; copy of xmf
+
+* window comparator, gate below the replica
+xwl1 wld gaten wls VSS sg13_hv_nmos w=1u l=2u m=24      ; 24:1 trips at n UT ln 24, about 100 mV at tt
+xwl2 wlo qrep wls VSS sg13_hv_nmos w=1u l=2u
+xwlt wls nbias VSS VSS sg13_hv_nmos w=1u l=10u           ; 20 nA
+xwlp1 wld wld VDD VDD sg13_hv_pmos w=1u l=4u
+xwlp2 wlo wld VDD VDD sg13_hv_pmos w=1u l=4u
+
+* window comparator, gate above the replica
+xwh1 whd qrep whs VSS sg13_hv_nmos w=1u l=2u m=24
+xwh2 who gaten whs VSS sg13_hv_nmos w=1u l=2u
+xwht whs nbias VSS VSS sg13_hv_nmos w=1u l=10u
+xwhp1 whd whd VDD VDD sg13_hv_pmos w=1u l=4u
+xwhp2 who whd VDD VDD sg13_hv_pmos w=1u l=4u
+
+* gate precharge, 400 nA towards the window
+xpup pud IBIAS VDD VDD sg13_hv_pmos w=1u l=10u m=20
+xpus gaten wlo pud VDD sg13_hv_pmos w=1u l=10u           ; on while the gate is below the window, long for the DC solution
+xhin whon who VDD VDD sg13_hv_pmos w=1u l=1u             ; inverts the high-side output
+xhinn whon who hsink VSS sg13_hv_nmos w=1u l=1u
+xhins hsink nbias VSS VSS sg13_hv_nmos w=1u l=10u        ; starves the inverter while the bias is off
+xpds gaten whon pdd VSS sg13_hv_nmos w=1u l=10u          ; on while the gate is above the window
+xpdn pdd nbias VSS VSS sg13_hv_nmos w=1u l=10u m=20
 
 * class-AB level shift, Iq = 40 nA / 13
 xmf VDD gaten shift VSS sg13_hv_nmos w=52u l=1u    ; follower, 13 times xmn
@@ -59,8 +79,4 @@ xcgp gp VSS cap_cmim w=81u l=81u
 * reset devices at the electrode, sources at IN
 xmn VDD gn IN VSS sg13_hv_nmos w=4u l=1u         ; sources current into IN
 xmp VSS gp IN IN sg13_hv_pmos w=1u l=4u          ; sinks current from IN
-
-* wire loads
-xwg gaten VSS cparasitic c=20f
-xwt tap VSS cparasitic c=20f
 .ends

@@ -1,5 +1,5 @@
 * Mid-rail reference buffer
-.subckt vcm IB VCM AMP VCMF VREFL VREFH VDD VSS
+.subckt vcm IB VCM AMP VCMF VREFL VREFH REP REPSENSE VDD VSS
 
 * bias input
 xmib IB IB VDD VDD sg13_hv_pmos w=120u l=2u ng=6 ; holds IB near VDD - 0.8 V
@@ -32,16 +32,18 @@ xrd9 VREFL d9 VSS rppd w=0.5u l=231u
 xrd10 d9 VSS VSS rppd w=0.5u l=231u
 
 * replica servo amplifier
+* The replica output REP and the servo input REPSENSE are joined at the top level, so a bench can
+* open this loop too.
 xmtail tail nb VSS VSS sg13_hv_nmos w=10u l=2u ; 5 uA
 xmina oa mid tail VSS sg13_hv_nmos w=10u l=2u
-xminb gr rep tail VSS sg13_hv_nmos w=10u l=2u
+xminb gr REPSENSE tail VSS sg13_hv_nmos w=10u l=2u
 xmlda oa oa VDD VDD sg13_hv_pmos w=4u l=2u
 xmldb gr oa VDD VDD sg13_hv_pmos w=4u l=2u
 xccomp gr VSS cap_cmim w=25.8u l=25.8u ; 1 pF
 
 * replica follower
-xmrep xr gr rep VSS sg13_hv_nmos w=160u l=2u ng=4 ; one tenth of the output follower
-xmrsink rep nb VSS VSS sg13_hv_nmos w=20u l=2u ng=2
+xmrep xr gr REP VSS sg13_hv_nmos w=160u l=2u ng=4 ; one tenth of the output follower
+xmrsink REP nb VSS VSS sg13_hv_nmos w=20u l=2u ng=2
 xmrload xr xr VDD VDD sg13_hv_pmos w=8u l=1u ; copies the follower drain voltage
 
 * input filter

@@ -137,3 +137,74 @@ the end point dropped and the mean removed. The first ``function`` ended its set
 4.7 ms, so a channel still outside 0.25 V at the tone would have read 4.7 ms and passed the 5 ms
 limit. The tone now starts at 5.2 ms, and ``recovery`` holds each step for 6 ms, so an unsettled
 channel reads above the limit.
+
+Precharge timed from the bias
+-----------------------------
+
+The first precharge closed its switch for 0.3 ms after the bias arrived. With a supply ramp of 1 or
+2 ms and 10 nA flowing, the timer ran out while the supply was still low, the gate node was left
+about 1 V under its level, and VINT had not settled 5.2 ms after the ramp, with IN up to 1 V away
+from VCM (``function`` at tt with ``ramp`` of 1 and 2 ms, 2026-12-20). The timer was removed. A
+window comparator now watches the gate node against the quiescent replica, and the precharge acts
+only while the gate is outside that window, so it acts at whatever point of a ramp or an enable
+sequence the gate is lost.
+
+Precharge switch in the operating point
+---------------------------------------
+
+The first state-driven precharge closed a PMOS switch from the replica to the gate node while the
+comparator saw the gate outside its window. The circuit had one operating point, but ngspice
+failed gmin and source stepping at ss_cold with -10 nA, and, once the switch was made weaker, at
+ss_hot with -10 nA, and fell back to a transient operating point with the bias not started. The
+switch was replaced by two bounded sources of 400 nA, one pushing the gate up while it is below the
+window and one pulling it down while it is above. The operating point then converged at all four
+corners with -10, 0 and +10 nA (operating-point sizing deck, 2026-12-20).
+
+Retriggered precharge to the replica
+------------------------------------
+
+A version that let the comparator restart a 0.3 ms timer, which held the gate at the replica level,
+fought the loop: the gate was pulled back to the replica each time the proportional path swung it
+out of the window, IN sat up to 0.85 V from VCM, and settling exceeded 5.2 ms at ss_hot with
++10 nA (``function``, 10 us and 1 ms ramps, 2026-12-20). The precharge now stops at the window edge
+and leaves the rest to the boost and the loop.
+
+Window threshold
+----------------
+
+A 48:1 pair on the low side put the lower threshold at -147 mV at ss_hot, 62 mV under the gate
+level that +10 nA needs, and a 10 us ramp at ss_hot with +10 nA settled in 4.94 ms. Both pairs are
+now 24:1 (about n U_T ln 24, from +-77 mV at ff_cold to +-121 mV at ss_hot), and the same case
+settles in 2.1 ms. The worst of the 24 ramp cases is 4.19 ms (ss_cold, +10 nA, 1 ms ramp). The
+settling that remains is set by the loop's zero (about 2 ms), which any overshoot of VINT must
+decay through.
+
+Supply current with EN low
+--------------------------
+
+The enable bench read 7.7 uA (+10 nA) and 17.9 uA (-10 nA) of supply current at tt 1 ms after EN
+fell. EN switched off the NMOS mirrors only, so the PMOS bias lines of the amplifiers and the reset
+block floated down and their output devices conducted more as the lines leaked. PMOS switches on
+EN now hold every PMOS bias line at VDD while EN is low, which gave 0.3 uA at tt but still 2.5 uA
+at ss_hot. There the unbiased high-side comparator output of the reset precharge drifted to
+mid-supply and its inverter conducted from rail to rail. The inverter's pull-down is now starved
+by a 20 nA source from the block's NMOS bias line, and the supply current with EN low is 12 nA at
+ss_hot with -10 nA (``enable``, 2026-12-20).
+
+Operating point after the loop-filter mirrors grew
+--------------------------------------------------
+
+Making the loop filter's output mirrors eight times larger (5.6/28 um, design review A4) cut the
+spread of VINT's offset from 82 mV to 34 mV (sigma, 20 samples at ff_cold), but ngspice's direct,
+gmin and source steps then failed at ff_cold and in several mismatch samples at ss_cold and
+ff_cold, and the built-in fallback, a 10 us transient, left the mid-rail buffer half started (VCM
+at 0.5 V). The same deck converged with an ideal mid-rail or with the small mirrors. The longer
+channels raise the already huge DC gain of the reset loop at nanoamperes, which the Newton steps
+cannot follow. Every configuration now sets ``rshunt=1e12`` (in place of ``1e13``) with
+``gmin=1e-13``, which lets source stepping through more often and moves VINT by about 10 mV, and
+sets the last fallback to a 12 ms power-up transient (``optran 1 1 1 1u 12m 0``), which reaches the
+physical steady state in about 50 s. In 132 runs of ``ac`` at ff_cold and ss_cold with -10, 0 and
++10 nA and 20 mismatch samples, 44 needed that fallback and every one converged, with VINT within
+132 mV of VCM (``signoff sim ... ac --schematic --samples 20``, 2026-12-20). The row
+``vint_offset`` would show a run whose operating point had not settled, because its VINT would sit
+far from VCM.

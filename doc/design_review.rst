@@ -4,7 +4,9 @@ Design review
 The plan was reviewed before the first circuit, once for ordinary operation, once for limits,
 errors and mode changes, and once for its budgets, each by hand calculation on concrete cases.
 A second reading of the plan and the specification added four cases (R1 to R4). Every case below
-held for the plan as written. The table gives the failing case, its severity, the fix now in the
+held for the plan as written. Cases 9 to 12 were found in the first circuit, and cases A1 onwards
+in the acquisition scheme that replaced its timed precharge, each read by hand and with
+simulations of the schematic before the scheme was built into the layout. The table gives the failing case, its severity, the fix now in the
 design, and the run that covers it.
 
 .. list-table::
@@ -65,8 +67,12 @@ design, and the run that covers it.
    * - 7
      - Enable bench with EN low: every branch off leaves the bench's 10 uA reference with no path.
      - minor
-     - EN low closes a switch from IREF to VSS and pulls the mirror gates low separately.
-     - Not covered yet. The enable bench is listed in ``signoff/pending``.
+     - EN low closes a switch from IREF to VSS and pulls the mirror gates low separately. PMOS
+       switches on EN also hold every PMOS bias line at VDD, so no output device conducts while
+       its bias line leaks down.
+     - ``enable`` prints ``iref_off_v`` and ``supply_off_ua`` (row ``enable_off_current``, at most
+       1 uA) and ``wake_ms`` (row ``enable_wake``, at most 5 ms) at every corner with -10 and
+       +10 nA.
    * - 8
      - 26 ramped transients of 30 to 60 ms take 16 to 33 minutes of CI before the short runs.
      - blocks CI time
@@ -102,4 +108,76 @@ design, and the run that covers it.
      - hides a ``bandwidth`` miss
      - Once intcore is drawn it gets its layout key in the models configuration, so ``ac`` and the
        bandwidth row simulate the extracted core, and the figure is labelled as extracted.
-     - Not covered yet. intcore is listed in ``signoff/pending``.
+     - intcore is drawn (``layout/intcore.py``) and every bench of the models configuration runs
+       its extracted netlist.
+   * - 9
+     - Power-up with +10 nA and a supply ramp of 1 to 2 ms at tt: the precharge timer starts with
+       the bias, runs out while the supply is still low and leaves the gate node about 1 V low.
+       VINT has not settled 5.2 ms after the ramp, and IN sits up to 1 V from VCM.
+     - misses ``settle``
+     - The timer is gone. A window comparator (two 24:1 pairs, about n U_T ln 24 either side of
+       the quiescent replica) switches a 400 nA source onto the gate node while the gate is outside
+       the window, whatever the supply or EN is doing. The boost and the loop do the rest.
+     - ``function`` at every corner with ``ramp`` of 10 us, 1 ms and 10 ms and -10 and +10 nA
+       (row ``settle``); it also prints ``in_offset_mv``. ``enable`` (row ``enable_wake``).
+   * - 10
+     - thd at ff_cold with a fixed 250 nA tone: the gain is 0.88 MOhm, so OUT swings 0.44 Vpp, not
+       0.5 Vpp.
+     - judges ``thd`` at the wrong swing
+     - The tone is set from the same run's 100 kHz gain.
+     - ``thd`` prints ``out_vpp``, held between 0.49 and 0.51 V by the row ``thd_swing``.
+   * - 11
+     - The replica servo loop in vcm (servo amplifier, replica follower, 1 pF) is closed in every
+       bench but opened by none.
+     - unchecked margin
+     - vcm brings the replica output and the servo input out as pins (REP and REPSENSE), which the
+       top level joins.
+     - ``loops`` prints ``pm_servo_deg``, held by the row ``pm_vcm_servo`` (at least 45 degrees).
+   * - 12
+     - The sign of the proportional path, found while building. This is case R1.
+     - blocks every row
+     - As in R1.
+     - As in R1.
+   * - A1
+     - A first version of the window precharge at tt: the high-side comparator output can only
+       fall to about VCM (1.5 to 1.8 V), below the threshold of the inverter that drives the sink
+       switch, so the sink never turns on and a gate above the window is left to the 10 nA boost.
+     - defeats the precharge
+     - The inverter's pull-down is starved by a 20 nA source from the block's NMOS bias line, so it
+       switches at a much lower input. The sink then carries 408 to 416 nA above the window.
+     - ``enable`` and ``function`` at every corner. The DC sweeps of the gate node were run once,
+       outside CI.
+   * - A2
+     - The same version with EN low at tt and -10 nA: the unbiased comparator output floats to
+       2.2 V and the inverter draws 3.45 uA from rail to rail.
+     - blocks ``enable_off_current``
+     - The starved inverter of A1 carries no current with the bias off: 11 to 12 nA with EN low
+       at every corner.
+     - ``enable`` (row ``enable_off_current``) at every corner with -10 and +10 nA.
+   * - A3
+     - Mismatch at ff_cold and ss_cold with +10 nA: the gate sits only 22 +- 6 mV inside the lower
+       window edge (4 to 6 mV at 3 sigma), because the replica sits 13 mV above the quiescent gate
+       level and +10 nA needs the gate lower than -10 nA needs it higher. At +20 nA the precharge
+       holds the gate against the boost and VINT sticks 1.5 to 1.8 V below VCM.
+     - eats the window's margin
+     - The replica runs at half the follower's current, which moves the window down by
+       n U_T ln 2 (about 23 mV at tt) and centres it on the operating points of -10 and +10 nA.
+     - ``function`` and ``enable`` at every corner. The mismatch margin of the window is not a row;
+       it was computed once from 80 mismatch operating points outside CI.
+   * - A4
+     - Mismatch of the loop filter's output mirrors (xno1, xno2, xpm1, xpm2, 20 um2 each) gives
+       sigma(VINT - VCM) of 124 mV at ff_cold and ss_cold, 370 mV at 3 sigma against the plan's
+       0.15 V. A channel 0.2 V off VCM does not settle within 0.25 V in 5.2 ms (3 of 14 mismatch
+       runs of ``function``). The first cut has the same offsets.
+     - blocks ``settle`` in mismatch
+     - The four output devices are eight times larger at the same W/L.
+     - ``ac`` prints ``vint_offset_mv``, held at 150 mV by the row ``vint_offset`` over 20
+       mismatch samples.
+   * - A5
+     - ss_cold, +10 nA, 1 ms ramp: the timed bypass of the vcm filters (60 to 100 us) runs out
+       during the ramp, VCM is still 0.5 V low at the ramp's end, and the window, which follows VCM,
+       precharges against the boost for 1.3 ms. Settling takes 4.2 ms of the 5 ms.
+     - eats ``settle`` margin
+     - None yet. The vcm bypass should follow the state (VCMF against VCM) rather than a timer,
+       in the same way as the reset precharge. It stands in ``signoff/pending``.
+     - ``function`` at every corner with ``ramp`` of 1 ms (row ``settle``).

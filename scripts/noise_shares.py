@@ -11,6 +11,13 @@ BLOCKS = {
     "differentiator_share_fa": ".xdiff.",
 }
 
+# Nets of the extracted core, where devices lose their block's name
+CORE = ".xcore."
+CORE_BLOCKS = {
+    ".xcore.xreset.": ("xreset_", {"IB_RST", "SENSE", "VREFL", "VREFH"}),
+    ".xcore.xamp.": ("xamp_", {"IB_INT", "VCMF", "AMP"}),
+}
+
 
 class RawError(Exception):
     pass
@@ -60,6 +67,52 @@ def read_raw(path):
     return table
 
 
+def core_devices(path):
+    """Map each device of a flat intcore netlist to its block's marker by the nets it touches.
+
+    Returns an empty map when intcore is hierarchical (a schematic), where the names carry the block.
+    """
+    try:
+        with open(path) as handle:
+            lines = handle.read().splitlines()
+    except OSError as error:
+        raise RawError(f"cannot read {path}: {error.strerror}")
+    inside = False
+    devices = {}
+    for line in lines:
+        words = line.split()
+        if not words:
+            continue
+        head = words[0].lower()
+        if head == ".subckt":
+            inside = len(words) > 1 and words[1].lower() == "intcore"
+            continue
+        if not inside or head.startswith("*") or head.startswith("+"):
+            continue
+        if head == ".ends":
+            inside = False
+            continue
+        if head in ("xamp", "xreset"):
+            return {}
+        if not head.startswith("x"):
+            continue
+        nets = [word for word in words[1:] if "=" not in word][:-1]
+        for marker, (prefix, ports) in CORE_BLOCKS.items():
+            if any(net.startswith(prefix) or net in ports for net in nets):
+                devices[head] = marker
+                break
+    return devices
+
+
+def block_member(name, marker, devices):
+    if marker in name:
+        return True
+    if marker in CORE_BLOCKS and CORE in name:
+        instance = name.split(CORE, 1)[1].split(".", 1)[0]
+        return devices.get(instance) == marker
+    return False
+
+
 def device_totals(table):
     """Keep one entry per noise source: drop the components of a device listed with its total."""
     devices = [n for n in table if n.startswith("onoise_") and n != "onoise_spectrum"]
@@ -67,7 +120,7 @@ def device_totals(table):
             if not any(n.startswith(other + "_") for other in devices if other != n)}
 
 
-def shares(table):
+def shares(table, devices=None):
     for needed in ("onoise_spectrum", "inoise_spectrum"):
         if needed not in table:
             raise RawError(f"{needed} missing")
@@ -77,14 +130,21 @@ def shares(table):
     transimpedance = total / table["inoise_spectrum"]
 
     # check that the sources add up to the total
-    devices = device_totals(table)
-    summed = math.sqrt(sum(v * v for v in devices.values()))
+    sources = device_totals(table)
+    summed = math.sqrt(sum(v * v for v in sources.values()))
     if abs(summed / total - 1) > 0.01:
         raise RawError(f"sources add to {summed:.4g} V/rtHz, total is {total:.4g}")
 
+    # check that every noisy device of a flat core has found its block
+    if devices:
+        loose = [v for n, v in sources.items() if CORE in n
+                 and not any(block_member(n, marker, devices) for marker in CORE_BLOCKS)]
+        if math.sqrt(sum(v * v for v in loose)) > 0.01 * total:
+            raise RawError("devices of the extracted core carry noise but touch no block's nets")
+
     result = {"in_total_fa": table["inoise_spectrum"] * 1e15}
     for figure, marker in BLOCKS.items():
-        members = [v for n, v in devices.items() if marker in n]
+        members = [v for n, v in sources.items() if block_member(n, marker, devices or {})]
         if not members:
             raise RawError(f"no noise source matches {marker}")
         result[figure] = math.sqrt(sum(v * v for v in members)) / transimpedance * 1e15
@@ -92,13 +152,12 @@ def shares(table):
 
 
 def main(argv):
-    if len(argv) > 1:
-        path = argv[1]
-    else:
-        path = os.path.join(os.environ.get("SIGNOFF_DIR", "."), "noise_contributions.raw")
-    print(f"reading {path}")
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    path = argv[1] if len(argv) > 1 else os.path.join(folder, "noise_contributions.raw")
+    netlist = argv[2] if len(argv) > 2 else os.path.join(folder, "cells.spice")
+    print(f"reading {path} and {netlist}")
     try:
-        result = shares(read_raw(path))
+        result = shares(read_raw(path), core_devices(netlist))
     except RawError as error:
         print(f"noise_shares: {error}", file=sys.stderr)
         return 1

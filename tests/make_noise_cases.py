@@ -38,11 +38,29 @@ def entries(reset, vcm, amplifier, differentiator, total=None):
     ]
 
 
+def flat_entries(reset, amplifier, loose=0.0):
+    """The same blocks as an extracted core names them: numbered devices, block known by its nets."""
+    quadrature = math.sqrt(reset**2 + amplifier**2 + loose**2 + 2e-14)
+    return [
+        ("frequency", 1e5),
+        ("inoise_spectrum", quadrature / 1e6),
+        ("onoise_spectrum", quadrature),
+        ("onoise_n.xdut.xcore.x0.nsg13_hv_nmos", reset),
+        ("onoise_n.xdut.xcore.x0.nsg13_hv_nmos_idid", 0.8 * reset),
+        ("onoise_n.xdut.xcore.x1.nsg13_hv_pmos", amplifier),
+        ("onoise_n.xdut.xcore.x2.nsg13_hv_pmos", loose),
+        ("onoise_n.xdut.xvcm.xm1.nsg13_hv_pmos", 1e-7),
+        ("onoise_n.xdut.xdiff.xrf.nr1", 1e-7),
+    ]
+
+
 # write the known, swapped, inconsistent and garbled cases
 if __name__ == "__main__":
     write_case("noise_known.txt", entries(3e-7, 2e-7, 1e-7, 1e-7))
     write_case("noise_swapped.txt", entries(2e-7, 3e-7, 1e-7, 1e-7))
     write_case("noise_inconsistent.txt", entries(3e-7, 2e-7, 1e-7, 1e-7, total=2 * math.sqrt(15) * 1e-7))
+    write_case("noise_flat.txt", flat_entries(3e-7, 1e-7))
+    write_case("noise_flat_loose.txt", flat_entries(3e-7, 1e-7, loose=1e-7))
     write_case("noise_garbled.txt", entries(3e-7, 2e-7, 1e-7, 1e-7),
                garbled=("onoise_n.xdut.xvcm.xbuffer.xm1.nsg13_hv_pmos", "2.0e-07x"))
-    print("wrote 4 cases in", HERE)
+    print("wrote 6 cases in", HERE)

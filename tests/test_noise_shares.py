@@ -50,6 +50,30 @@ class NoiseShares(unittest.TestCase):
         with self.assertRaises(noise_shares.RawError):
             noise_shares.shares(table)
 
+    def test_flat_core_known_answer(self):
+        table = noise_shares.read_raw(case("noise_flat.txt"))
+        result = noise_shares.shares(table, noise_shares.core_devices(case("core_flat.spice")))
+        self.assertAlmostEqual(result["reset_share_fa"], 300.0, delta=0.5)
+        self.assertAlmostEqual(result["ota_int_share_fa"], 100.0, delta=0.5)
+
+    def test_flat_core_swapped_blocks(self):
+        table = noise_shares.read_raw(case("noise_flat.txt"))
+        result = noise_shares.shares(table, noise_shares.core_devices(case("core_flat_swapped.spice")))
+        self.assertAlmostEqual(result["reset_share_fa"], 100.0, delta=0.5)
+        self.assertAlmostEqual(result["ota_int_share_fa"], 300.0, delta=0.5)
+
+    def test_flat_core_device_with_no_block_fails(self):
+        table = noise_shares.read_raw(case("noise_flat_loose.txt"))
+        with self.assertRaises(noise_shares.RawError):
+            noise_shares.shares(table, noise_shares.core_devices(case("core_flat.spice")))
+
+    def test_hierarchical_core_keeps_names(self):
+        self.assertEqual(noise_shares.core_devices(case("core_hierarchical.spice")), {})
+
+    def test_missing_netlist_fails(self):
+        with self.assertRaises(noise_shares.RawError):
+            noise_shares.core_devices(case("no_such.spice"))
+
 
 # run and close with a count line
 if __name__ == "__main__":

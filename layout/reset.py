@@ -1,0 +1,700 @@
+# Active reset block
+import os
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+
+from draw import Sheet, centre, db, microns  # noqa: E402
+
+RAIL = 2.4
+WIRE = 0.4
+PAD = 1.2
+STRIPE_PITCH = 0.68      # rppd stripes of 0.5 um at the PCell's 0.18 um spacing
+MIM_PLATE = 1.2          # Metal5 reaches 0.6 um beyond each MIM, so units this far apart share one plate
+
+# The rppd model adds 2 / kappa * (w + 6 nm) + ps of length for each bend (kappa = 1.85, ps = 0.18 um).
+BEND = 2 / 1.85 * 0.506 + 0.18
+
+
+def size(value):
+    return f"{round(value, 3):g}u"
+
+
+def stripe(total, bends):
+    """Stripe length of a bent rppd with the resistance of a straight one of length total."""
+    return round((total - bends * BEND) / (bends + 1) / 0.005) * 0.005
+
+
+def serpentine_width(bends):
+    return (bends + 1) * STRIPE_PITCH - 0.18
+
+
+def midpoint(box):
+    return (box[0] + box[2]) / 2, (box[1] + box[3]) / 2
+
+
+class Pen:
+    """Plain shapes, via stacks and wires in one cell, in micrometres."""
+
+    def __init__(self, sheet, cell):
+        self.sheet = sheet
+        self.cell = cell
+
+    def rect(self, layer, x1, y1, x2, y2):
+        return microns(self.sheet.rect(self.cell, layer, x1, y1, x2, y2))
+
+    def oxide(self, x1, y1, x2, y2):
+        self.cell.shapes(self.sheet.layout.layer(44, 0)).insert(db.DBox(x1, y1, x2, y2))   # ThickGateOx
+
+    def hwire(self, layer, x1, x2, y, width=WIRE):
+        return self.rect(layer, min(x1, x2) - width / 2, y - width / 2, max(x1, x2) + width / 2, y + width / 2)
+
+    def vwire(self, layer, x, y1, y2, width=WIRE):
+        return self.rect(layer, x - width / 2, min(y1, y2) - width / 2, x + width / 2, max(y1, y2) + width / 2)
+
+    def riser(self, x, y1, y2, bottom1="Metal2", bottom2="Metal2"):
+        """A Metal3 wire at x from y1 to y2, with a via stack down to the given metal at each end."""
+        self.vwire("Metal3", x, y1, y2)
+        for y, layer in ((y1, bottom1), (y2, bottom2)):
+            if layer != "Metal3":
+                self.sheet.stack(self.cell, layer, "Metal3", x, y, size=WIRE)
+
+    def extend(self, strips, y):
+        for x1, y1, x2, y2 in strips:
+            self.rect("Metal1", x1, min(y1, y), x2, max(y2, y))
+
+    def bus(self, strips, y1, y2, left=None, right=None):
+        """A Metal1 bar between y1 and y2, past the strips' ends, joined to each strip."""
+        self.extend(strips, (y1 + y2) / 2)
+        left = min(s[0] for s in strips) if left is None else left
+        right = max(s[2] for s in strips) if right is None else right
+        return self.rect("Metal1", left, y1, right, y2)
+
+    def strap(self, strips, y, left=None, right=None):
+        """A Metal2 bar at y with a Via1 on each strip."""
+        for strip in strips:
+            self.sheet.via(self.cell, "Metal1", "Metal2", centre(strip), y)
+        left = min(s[0] for s in strips) - 0.07 if left is None else left
+        right = max(s[2] for s in strips) + 0.07 if right is None else right
+        return self.hwire("Metal2", left, right, y)
+
+    def tap(self, kind, x1, y1, x2, y2):
+        """A ptap1 or ntap1 bar; returns its Metal1."""
+        self.sheet.place(self.cell, self.sheet.device(kind, w=size(x2 - x1), l=size(y2 - y1)), x1, y1)
+        return x1 + 0.16, y1 + 0.08, x2 - 0.16, y2 - 0.08
+
+
+class Mos:
+    """One MOS PCell with its active's lower left corner at (x, y) and a contacted gate bar."""
+
+    def __init__(self, pen, kind, finger, length, fingers=1, x=0.0, y=0.0, gate="top"):
+        device = pen.sheet.device(kind, w=size(finger * fingers), l=size(length), ng=fingers)
+        self.instance = pen.sheet.place(pen.cell, device, x, y)
+        self.kind = kind
+        self.strips = pen.sheet.strips(self.instance)
+        self.gate = pen.sheet.gate_bar(pen.cell, self.instance, gate)
+        self.left, self.bottom = x, y
+        self.right = x + fingers * (length + 0.38) + 0.3
+        self.top = y + finger
+        self.middle = y + finger / 2
+        self.gate_y = midpoint(self.gate)[1]
+
+    @property
+    def sources(self):
+        return self.strips[0::2]
+
+    @property
+    def drains(self):
+        return self.strips[1::2]
+
+    def x(self, strip):
+        return centre(self.strips[strip])
+
+    def finger(self, index):
+        """The x centre of one gate finger."""
+        return (self.strips[index][2] + self.strips[index + 1][0]) / 2
+
+
+def nmos(pen, finger, length, fingers=1, x=0.0, y=0.0, gate="top"):
+    return Mos(pen, "nmosHV", finger, length, fingers, x, y, gate)
+
+
+def pmos(pen, finger, length, fingers=1, x=0.0, y=0.0, gate="top"):
+    return Mos(pen, "pmosHV", finger, length, fingers, x, y, gate)
+
+
+def oxide_over(pen, devices):
+    """One ThickGateOx shape over a group, since the devices' own shapes would end closer than TGO.e allows."""
+    def margin(device, across):
+        return 0.62 if device.kind == "pmosHV" else (0.27 if across else 0.52)
+
+    pen.oxide(min(d.left - margin(d, True) for d in devices), min(d.bottom - margin(d, False) for d in devices),
+              max(d.right + margin(d, True) for d in devices), max(d.top + margin(d, False) for d in devices))
+
+
+def gate_to(pen, device, x):
+    """Run a device's gate bar out to x in Metal1."""
+    x1, y1, x2, y2 = device.gate
+    return pen.rect("Metal1", min(x1, x), y1, max(x2, x), y2)
+
+
+def draw(sheet, labels=True):
+    cell = sheet.cell("reset")
+    pen = Pen(sheet, cell)
+
+    # floorplan: reset band, channel B, capacitors, channel A, bias and loop filter band
+    width = 292.0                              # attenuator, two gate filters, risers, xcz and the trunks
+    caps_bottom = 40.0                         # a 30 um reset band and eight tracks of channel B
+    caps_top = caps_bottom + 2 * (57.5 + MIM_PLATE)
+    band_top = caps_top + 48.0                 # six tracks of channel A and the 41 um loop filter
+    height = band_top + RAIL
+    track_b = {name: caps_bottom - 2.2 - step for step, name in
+               enumerate(["gn", "gp", "vss", "gaten", "gatep", "qrep", "vcm", "vdd"])}
+    track_a = {name: caps_top + 1.4 + step for step, name in
+               enumerate(["gaten", "tap", "gatep", "qrep", "vcm", "vss"])}
+    vdd_trunk, vss_trunk = width - 4.4, width - 1.4
+    xcz_plate = width - 7.0 - 2 * (57.5 + MIM_PLATE)
+    risers = {name: xcz_plate - 5.5 + 1.2 * step for step, name in enumerate(["gaten", "gatep", "qrep", "vcm"])}
+
+    # rails over their tap rows
+    for y1 in (0.0, band_top):
+        pen.rect("Metal1", 0, y1, width, y1 + RAIL)
+        pen.rect("Metal2", 0, y1, width, y1 + RAIL)
+        for x in range(4, int(width) - 3, 8):
+            sheet.via(cell, "Metal1", "Metal2", x, y1 + RAIL / 2, 3, 3)
+    pen.tap("ptap1", 0.5, 0.7, width - 0.5, 1.7)
+    pen.tap("ntap1", 0.5, band_top + 0.7, width - 0.5, band_top + 1.7)
+
+    # supply trunks on the right edge
+    pen.vwire("Metal3", vdd_trunk, track_b["vdd"], band_top + RAIL / 2, 2.0)
+    pen.vwire("Metal3", vss_trunk, RAIL / 2, track_a["vss"], 2.0)
+    for y in (band_top + 0.6, band_top + 1.8):
+        sheet.via(cell, "Metal2", "Metal3", vdd_trunk, y, 3, 1)
+    for y in (0.6, 1.8):
+        sheet.via(cell, "Metal2", "Metal3", vss_trunk, y, 3, 1)
+    sheet.via(cell, "Metal2", "Metal3", vdd_trunk, track_b["vdd"], 3, 1)
+    sheet.via(cell, "Metal2", "Metal3", vss_trunk, track_a["vss"], 3, 1)
+
+    # attenuator column; an odd number of bends brings both ends of xrtop to the top
+    att_x, ends_y = 2.0, caps_top - 1.5
+    xrtop = sheet.place(cell, sheet.device("rppd", w="0.5u", l=size(stripe(1876, 17)), b=17),
+                        att_x, ends_y + 0.28, 0, True)    # end contacts sit 0.28 um past the stripes
+    vint_end, tap_end = sorted(sheet.shapes(xrtop, "Metal1"))
+    xrbot = sheet.place(cell, sheet.device("rppd", w="0.5u", l="46u", b=0),
+                        att_x + serpentine_width(17) + 1.0, ends_y - 46.28)
+    vcm_end, tap_side = sorted(sheet.shapes(xrbot, "Metal1"), key=lambda box: box[1])
+    pen.rect("Metal1", tap_end[0], min(tap_end[1], tap_side[1]), tap_side[2], max(tap_end[3], tap_side[3]))
+    vint, tap, vcm = midpoint(vint_end), midpoint(tap_end), midpoint(vcm_end)
+    pen.riser(*tap, track_a["tap"], "Metal1")
+    pen.riser(*vcm, track_a["vcm"], "Metal1")
+
+    # gate filters, two identical copies
+    def gate_filter(left):
+        body = sheet.place(cell, sheet.device("rppd", w="0.5u", l=size(stripe(1920, 16)), b=16),
+                           left, caps_bottom + 1.4)
+        near, far = sorted(sheet.shapes(body, "Metal1"), key=lambda box: box[1])
+        near, far = midpoint(near), midpoint(far)
+        plate = left + serpentine_width(16) + 1.6
+        unit = sheet.device("cmim", w="57.5u", l="57.05u")   # two in parallel make 10 p
+        for row in range(2):
+            sheet.place(cell, unit, plate + 0.6, caps_bottom + 0.6 + row * (57.05 + MIM_PLATE))
+        # join the top plates over their whole width, since a narrower bridge leaves notches (TM1.b)
+        pen.rect("TopMetal1", plate + 1.0, caps_bottom + 56, plate + 57.7, caps_bottom + 61)
+
+        # top plates and the resistor's near end meet at a via stack below the plates
+        exit_x, exit_y = plate + 2.0, track_b["gn"]
+        pen.rect("TopMetal1", plate + 1.0, exit_y - 0.82, plate + 3.0, caps_bottom + 2.0)
+        sheet.stack(cell, "Metal2", "TopMetal1", exit_x, exit_y, size=WIRE)
+        sheet.stack(cell, "Metal1", "Metal2", *near, size=WIRE)
+        pen.vwire("Metal2", near[0], near[1], exit_y)
+        pen.hwire("Metal2", near[0], exit_x, exit_y)
+
+        # bottom plates to VSS, far end up to channel A
+        pen.rect("Metal5", plate + 40, track_b["vss"] - 0.4, plate + 42, caps_bottom + 0.6)
+        sheet.via(cell, "Metal2", "Metal5", plate + 41, track_b["vss"], 2, 2)
+        sheet.stack(cell, "Metal1", "Metal3", *far, size=WIRE)
+        return {"near": near, "far": far, "vss": plate + 41}
+
+    filter_n = gate_filter(att_x + 15.0)
+    filter_p = gate_filter(att_x + 15.0 + serpentine_width(16) + 1.6 + 57.5 + MIM_PLATE + 1.0)
+
+    # proportional capacitor, four units of 5 p on one plate
+    unit = sheet.device("cmim", w="57.5u", l="57.5u")
+    pitch = 57.5 + MIM_PLATE
+    for column in range(2):
+        for row in range(2):
+            sheet.place(cell, unit, xcz_plate + 0.6 + column * pitch, caps_bottom + 0.6 + row * pitch)
+
+    # join the top plates, then take both plates up to channel A
+    pen.rect("TopMetal1", xcz_plate + 5, caps_bottom + 56.5, xcz_plate + 112, caps_bottom + 61.5)
+    pen.rect("TopMetal1", xcz_plate + 56.5, caps_bottom + 5, xcz_plate + 61.5, caps_bottom + 112)
+    gaten_tab, tap_tab = xcz_plate + 3.4, xcz_plate + 12.4
+    pen.rect("Metal5", gaten_tab - 1.0, caps_top - 0.6, gaten_tab + 1.0, track_a["gaten"] + 0.4)
+    sheet.via(cell, "Metal2", "Metal5", gaten_tab, track_a["gaten"], 2, 2)
+    pen.rect("TopMetal1", tap_tab - 1.0, caps_top - 2.0, tap_tab + 1.0, track_a["tap"] + 0.82)
+    sheet.stack(cell, "Metal2", "TopMetal1", tap_tab, track_a["tap"], size=WIRE)
+
+    # reset devices, 1.5 um inside their rings to clear the oxide and well spacings
+    sheet.ring(cell, "ptap1", 1.4, 2.2, 16.08, 18.7)     # bottom bar on the VSS rail
+    sheet.ring(cell, "ntap1", 3.9, 10.0, 13.58, 16.0)    # xmp's well, on IN through its source
+    ring_right, well_bottom = 15.58, 10.5
+    xmn = nmos(pen, 4, 1, 1, 11.9, 4.5)
+    xmp = pmos(pen, 1, 4, 1, 6.4, 12.5)
+    pen.extend([xmp.strips[0]], well_bottom)
+    sheet.stack(cell, "Metal1", "Metal2", xmp.x(1), 13.0, size=WIRE)
+    pen.hwire("Metal2", xmp.x(1), ring_right, 13.0)
+    sheet.stack(cell, "Metal1", "Metal2", ring_right, 13.0, size=WIRE)
+
+    # electrode: both sources and the well of xmp
+    electrode_y = 5.5
+    sheet.stack(cell, "Metal1", "Metal2", xmn.x(0), electrode_y, size=WIRE)
+    pen.hwire("Metal2", WIRE / 2, xmn.x(0), electrode_y)
+    pen.vwire("Metal2", 5.0, electrode_y, well_bottom)
+    sheet.stack(cell, "Metal1", "Metal2", 5.0, well_bottom, size=WIRE)
+
+    # reset gates from the filters, capacitor plates to the ring
+    pen.riser(12.74, xmn.gate_y, track_b["gn"], "Metal1")
+    pen.hwire("Metal2", 12.74, filter_n["near"][0], track_b["gn"])
+    pen.riser(7.5, xmp.gate_y, track_b["gp"], "Metal1")
+    pen.hwire("Metal2", 7.5, filter_p["near"][0], track_b["gp"])
+    pen.vwire("Metal2", filter_p["near"][0], track_b["gp"], track_b["gn"])
+    pen.riser(3.0, 18.2, track_b["vss"], "Metal1")
+    pen.hwire("Metal2", 3.0, filter_p["vss"], track_b["vss"])
+
+    # level shift: follower beside xmn, diode beside xmp
+    row_y = 4.5
+    xmf = nmos(pen, 4, 1, 13, 18.0, row_y)
+    sheet.stack(cell, "Metal1", "Metal2", xmn.x(1), 7.5, size=WIRE)
+    pen.strap(xmf.drains, 7.5, left=xmn.x(1))
+    pen.riser(16.8, 7.5, track_b["vdd"])
+    pen.bus(xmf.sources, row_y - 0.6, row_y - 0.2, right=37.05)
+    pen.riser(36.9, row_y - 0.4, 15.5, "Metal1", "Metal1")
+    pen.riser(20.0, xmf.gate_y, track_b["gaten"], "Metal1")
+
+    xmpd = pmos(pen, 1, 4, 13, 18.5, 12.5, gate="bottom")
+    pen.rect("NWell", 17.7, 11.6, 76.5, 16.4)
+    pen.tap("ntap1", 18.2, 15.0, 76.0, 16.0)
+    pen.extend(xmpd.sources, 15.1)
+    pen.strap(xmpd.drains, 13.0, right=77.2)
+    gate_to(pen, xmpd, 77.2)
+    sheet.stack(cell, "Metal1", "Metal2", 77.0, xmpd.gate_y, size=WIRE)
+    pen.rect("Metal2", 76.8, xmpd.gate_y - 0.1, 77.2, 13.2)
+    pen.riser(77.0, 13.0, track_b["gatep"])
+
+    # place the replica beside the follower
+    xmrep = nmos(pen, 4, 1, 13, 37.6, row_y)
+    oxide_over(pen, [xmf, xmrep])
+    replica_x = xmrep.right + 0.76
+    vcm_riser = replica_x + 1.2
+    pen.bus(xmrep.sources, row_y - 0.6, row_y - 0.2, right=vcm_riser + 0.2)
+    pen.strap(xmrep.drains, 6.5, right=replica_x)
+    gate_to(pen, xmrep, replica_x + 0.2)
+    sheet.stack(cell, "Metal1", "Metal2", replica_x, xmrep.gate_y, size=WIRE)
+    pen.vwire("Metal2", replica_x, 6.5, xmrep.gate_y)
+    pen.riser(replica_x, 6.5, track_b["qrep"])
+
+    # run VCM from its port along the rail
+    vcm_pin = 100.0
+    pen.riser(vcm_riser, row_y - 0.4, track_b["vcm"], "Metal1")
+    pen.vwire("Metal3", vcm_riser, 0.6, row_y - 0.4)
+    pen.hwire("Metal3", vcm_riser, vcm_pin, 0.6)
+
+    # plan the precharge group: source arrays, switches, low and high comparators, inverter
+    nbias_x, ibias_x = 88.6, 89.4       # bias risers pass between filter_n's plate and filter_p's resistor
+    pdd_x, pud_x, switch_x = 143.6, 144.4, 145.2
+    qrep_x = 148.0
+    low_x, high_x, inverter_x = 149.6, 215.0, 280.5
+    lines = {"qrep": 9.2, "gaten": 10.6}
+    pair_y, whon_y = 11.6, 12.6
+    well_bottom_y, well_top_y = 13.0, 30.7
+    tail_y, input_y, pmos_y, mirror_y = 3.4, 7.0, 14.2, 27.0
+
+    # tie the PMOS well to channel B's VDD track
+    pen.rect("NWell", nbias_x, well_bottom_y, inverter_x + 2.9, well_top_y)
+    vdd_tap = pen.tap("ntap1", nbias_x + 0.4, 29.4, inverter_x + 2.5, 30.4)
+    for x in range(95, int(inverter_x), 20):
+        pen.rect("Metal1", x - 0.2, vdd_tap[3] - 0.1, x + 0.2, track_b["vdd"] + 0.2)
+        sheet.stack(cell, "Metal1", "Metal2", x, track_b["vdd"], size=WIRE)
+
+    # draw xpdn and xpup as four rows of five 1/10 um units, gates on a spine at the left
+    def array(kind, x, y):
+        units = [Mos(pen, kind, 1, 10, 5, x, y + 2.4 * k) for k in range(4)]
+        pen.rect("Metal1", x - 1.3, units[0].gate[1], x - 0.5, units[-1].gate[3])
+        for unit in units:
+            pen.rect("Metal1", x - 1.3, unit.gate[1], unit.gate[2], unit.gate[3])
+            pen.bus(unit.sources, unit.bottom - 0.6, unit.bottom - 0.2, right=unit.right + 1.3)
+        return units
+
+    xpdn = array("nmosHV", nbias_x + 0.9, tail_y)
+    xpup = array("pmosHV", ibias_x + 0.9, pmos_y)
+
+    # join the array sources to the rail and the well tap
+    pen.rect("Metal1", xpdn[0].right + 0.5, RAIL - 0.1, xpdn[0].right + 1.3, xpdn[-1].bottom - 0.2)
+    pen.rect("Metal1", xpup[0].right + 0.5, xpup[0].bottom - 0.6, xpup[0].right + 1.3, vdd_tap[1] + 0.1)
+
+    # place the switches beside the arrays, xpds in the top row clear of the low comparator
+    xpds = nmos(pen, 1, 10, 1, switch_x, xpdn[3].bottom)
+    xpus = pmos(pen, 1, 10, 1, switch_x, pmos_y)
+    oxide_over(pen, xpdn + [xpds])
+    oxide_over(pen, xpup + [xpus])
+    for units, switch, x in ((xpdn, xpds, pdd_x), (xpup, xpus, pud_x)):
+        for unit in units:
+            if unit.bottom == switch.bottom:
+                pen.strap(unit.drains + [switch.strips[0]], unit.middle)
+            else:
+                pen.strap(unit.drains, unit.middle, right=x)
+        pen.vwire("Metal2", x, units[0].middle, units[-1].middle)
+
+    # drop gaten onto both switch drains and qrep onto its line
+    gaten_x = xpds.x(1)
+    pen.riser(gaten_x, lines["gaten"] + 0.2, track_b["gaten"], "Metal1")    # low on the drain to join the line
+    sheet.stack(cell, "Metal1", "Metal3", gaten_x, xpus.middle, size=WIRE)
+    pen.riser(qrep_x, lines["qrep"], track_b["qrep"])
+
+    # draw a window comparator: 12 + 1 + 12 input row over its tail, mirror under the tap
+    def comparator(x, big, small):
+        left = nmos(pen, 1, 2, 12, x, input_y)
+        single = nmos(pen, 1, 2, 1, left.right + 1.5, input_y)
+        right = nmos(pen, 1, 2, 12, single.right + 1.5, input_y)
+        tail = nmos(pen, 1, 10, 1, (x + right.right - 10.68) / 2, tail_y)
+        oxide_over(pen, [tail, left, single, right])
+
+        # tie the tail between rail and sources
+        pen.extend([tail.strips[0]], RAIL - 0.1)
+        pen.bus(left.sources + single.sources + right.sources, input_y - 0.6, input_y - 0.2)
+        for y in (tail.middle, input_y - 0.4):
+            sheet.via(cell, "Metal1", "Metal2", tail.x(1), y)
+        pen.vwire("Metal2", tail.x(1), tail.middle, input_y - 0.4)
+        sheet.stack(cell, "Metal1", "Metal3", tail.finger(0), tail.gate_y, size=WIRE)
+
+        # take each gate up to its line
+        stubs = {big: [], small: []}
+        for device, net in ((left, big), (single, small), (right, big)):
+            stub_x = device.finger(len(device.strips) // 2 - 1)
+            pen.rect("Metal1", stub_x - 0.2, device.gate[1], stub_x + 0.2, lines[net] + 0.2)
+            sheet.stack(cell, "Metal1", "Metal2", stub_x, lines[net], size=WIRE)
+            stubs[net].append(stub_x)
+
+        # stack the mirror over the inner drains
+        diode = pmos(pen, 1, 4, 1, left.x(11) - 4.53, mirror_y, gate="bottom")
+        output = pmos(pen, 1, 4, 1, single.x(1) - 4.53, mirror_y, gate="bottom")
+        oxide_over(pen, [diode, output])
+        pen.extend([diode.strips[0], output.strips[0]], vdd_tap[1] + 0.1)
+        pen.extend([diode.strips[1]], diode.gate[3])
+        pen.rect("Metal1", diode.gate[2], diode.gate[1], output.gate[0], diode.gate[3])
+
+        # join the halves and rise to the mirror
+        drain_y = input_y + 0.5
+        pen.strap(left.drains, drain_y)
+        pen.strap(right.drains, drain_y)
+        for strip_x in (left.x(11), right.x(1)):
+            for y in (drain_y, pair_y):
+                sheet.stack(cell, "Metal2", "Metal3", strip_x, y, size=WIRE)
+        pen.hwire("Metal2", left.x(11), right.x(1), pair_y)
+        pen.vwire("Metal3", right.x(1), drain_y, pair_y)
+        pen.vwire("Metal3", left.x(11), drain_y, diode.middle)
+        sheet.stack(cell, "Metal1", "Metal3", left.x(11), diode.middle, size=WIRE)
+        pen.vwire("Metal3", single.x(1), drain_y, output.middle)
+        for y in (drain_y, output.middle):
+            sheet.stack(cell, "Metal1", "Metal3", single.x(1), y, size=WIRE)
+        return {"tail": tail.finger(0), "out": single.x(1), "stubs": stubs}
+
+    low = comparator(low_x, "gaten", "qrep")
+    high = comparator(high_x, "qrep", "gaten")
+    for net, x in (("gaten", gaten_x), ("qrep", qrep_x)):
+        pen.hwire("Metal2", x, max(low["stubs"][net] + high["stubs"][net]), lines[net])
+
+    # place the inverter; xhins shares its diffusion with xhinn's source
+    xhinn = nmos(pen, 1, 1, 1, inverter_x, tail_y)
+    xhins = nmos(pen, 1, 10, 1, inverter_x - 10.38, tail_y)
+    xhin = pmos(pen, 1, 1, 1, inverter_x, pmos_y, gate="bottom")
+    pen.extend([xhins.strips[0]], RAIL - 0.1)
+    pen.extend([xhin.strips[0]], vdd_tap[1] + 0.1)
+
+    # run nbias to the tails and xhins
+    nbias_y = xpdn[0].gate_y
+    pen.hwire("Metal3", nbias_x, xhins.finger(0), nbias_y)
+    sheet.stack(cell, "Metal1", "Metal3", xhins.finger(0), nbias_y, size=WIRE)
+
+    # drive the pull-up switch
+    wlo_y = xpus.gate_y
+    sheet.stack(cell, "Metal1", "Metal2", xpus.finger(0), wlo_y, size=WIRE)
+    sheet.stack(cell, "Metal2", "Metal3", low["out"], wlo_y, size=WIRE)
+    pen.hwire("Metal2", xpus.finger(0), low["out"], wlo_y)
+
+    # drive the pull-down switch through the inverter
+    who_x = xhin.finger(0)
+    pen.riser(who_x, xhinn.gate_y, xhin.gate_y, "Metal1", "Metal1")
+    sheet.stack(cell, "Metal2", "Metal3", high["out"], xhin.gate_y, size=WIRE)
+    pen.hwire("Metal2", high["out"], who_x, xhin.gate_y)
+    for device in (xhinn, xhin):
+        sheet.via(cell, "Metal1", "Metal2", device.x(1), device.middle)
+    pen.vwire("Metal2", xhin.x(1), xhinn.middle, xhin.middle)
+    sheet.stack(cell, "Metal1", "Metal2", xpds.finger(0), xpds.gate_y, size=WIRE)
+    pen.vwire("Metal2", xpds.finger(0), xpds.gate_y, whon_y)
+    pen.hwire("Metal2", xpds.finger(0), xhin.x(1), whon_y)
+
+    # channel B and the risers to channel A
+    pen.hwire("Metal2", 16.8, vdd_trunk, track_b["vdd"])
+    pen.hwire("Metal2", 20.0, risers["gaten"], track_b["gaten"])
+    pen.hwire("Metal2", 77.0, risers["gatep"], track_b["gatep"])
+    pen.hwire("Metal2", replica_x, risers["qrep"], track_b["qrep"])
+    pen.hwire("Metal2", vcm_riser, risers["vcm"], track_b["vcm"])
+    for name, x in risers.items():
+        pen.riser(x, track_b[name], track_a[name])
+
+    # boost, PMOS pair and load under VDD
+    boost_x = vint[0] + 1.1
+    bias_x = boost_x + 23.5
+    loop_x = bias_x + 111.0
+    xbl1 = pmos(pen, 4, 2, 1, boost_x, band_top - 4.6, gate="bottom")
+    xbl2 = pmos(pen, 4, 2, 1, boost_x + 5.0, band_top - 4.6, gate="bottom")
+    xbhp1 = pmos(pen, 2, 4, 1, boost_x + 9.5, band_top - 2.6, gate="bottom")
+    xbhp2 = pmos(pen, 1, 4, 1, boost_x + 15.5, band_top - 2.6, gate="bottom")
+    oxide_over(pen, [xbl1, xbl2, xbhp1, xbhp2])
+    pen.rect("NWell", boost_x - 1.0, band_top - 5.4, bias_x - 1.5, band_top + 0.5)
+    tailbl_y = band_top - 0.45
+    pen.extend([xbl1.strips[1], xbl2.strips[0]], tailbl_y)
+    pen.rect("Metal1", xbl1.strips[1][0], tailbl_y - 0.1, xbl2.strips[0][2], tailbl_y + 0.1)
+    pen.extend([xbhp1.strips[0], xbhp2.strips[0]], band_top + 0.1)
+    pen.extend([xbhp1.strips[1]], xbhp1.gate[3])
+    pen.rect("Metal1", xbhp1.gate[2], xbhp1.gate[1], xbhp2.gate[0], xbhp1.gate[3])
+
+    # boost, NMOS pair and load under a tap row
+    boost_vss = pen.tap("ptap1", boost_x - 0.5, band_top - 6.8, boost_x + 21.0, band_top - 5.8)
+    pen.rect("Metal1", boost_vss[2], boost_vss[1], boost_x + 21.2, boost_vss[3])
+    xbh1 = nmos(pen, 4, 2, 1, boost_x, band_top - 11.9, gate="bottom")
+    xbh2 = nmos(pen, 4, 2, 1, boost_x + 5.0, band_top - 11.9, gate="bottom")
+    xbln1 = nmos(pen, 2, 4, 1, boost_x + 9.5, band_top - 9.9, gate="bottom")
+    xbln2 = nmos(pen, 1, 4, 1, boost_x + 15.5, band_top - 9.9, gate="bottom")
+    oxide_over(pen, [xbh1, xbh2, xbln1, xbln2])
+    tailbh_y = band_top - 7.55
+    pen.extend([xbh1.strips[1], xbh2.strips[0]], tailbh_y)
+    pen.rect("Metal1", xbh1.strips[1][0], tailbh_y - 0.15, xbh2.strips[0][2], tailbh_y + 0.15)
+    pen.extend([xbln1.strips[0], xbln2.strips[0]], boost_vss[1] + 0.1)
+    pen.extend([xbln1.strips[1]], xbln1.gate[3])
+    pen.rect("Metal1", xbln1.gate[2], xbln1.gate[1], xbln2.gate[0], xbln1.gate[3])
+
+    # boost inputs: VINT up from the attenuator, the references from the left edge
+    gate_to(pen, xbl1, vint[0] - 0.2)
+    gate_to(pen, xbh1, vint[0] - 0.2)
+    sheet.stack(cell, "Metal1", "Metal3", *vint, size=WIRE)
+    pen.vwire("Metal3", vint[0], vint[1], xbl1.gate_y)
+    sheet.stack(cell, "Metal1", "Metal3", vint[0], xbl1.gate_y, size=WIRE)
+    sheet.stack(cell, "Metal1", "Metal3", vint[0], xbh1.gate_y, size=WIRE)
+    pen.hwire("Metal2", WIRE / 2, vint[0], vint[1])
+
+    vrefl_y, vrefh_y, ibias_y = band_top - 5.8, band_top - 13.0, band_top - 17.4
+    for device, y in ((xbl2, vrefl_y), (xbh2, vrefh_y)):
+        x = device.x(0) + 1.0
+        pen.hwire("Metal2", WIRE / 2, x, y)
+        pen.vwire("Metal2", x, y, device.gate_y)
+        sheet.stack(cell, "Metal1", "Metal2", x, device.gate_y, size=WIRE)
+
+    # boost drains and loads
+    pen.riser(xbl2.x(1), band_top - 4.2, midpoint(boost_vss)[1], "Metal1", "Metal1")
+
+    load_x = xbln1.left - 0.8
+    gate_to(pen, xbln1, load_x - 0.2)
+    pen.riser(xbl1.x(0), band_top - 3.4, band_top - 9.6, "Metal1")
+    pen.hwire("Metal2", xbl1.x(0), load_x, band_top - 9.6)
+    pen.vwire("Metal2", load_x, band_top - 9.6, xbln1.gate_y)
+    sheet.stack(cell, "Metal1", "Metal2", load_x, xbln1.gate_y, size=WIRE)
+
+    sheet.stack(cell, "Metal1", "Metal2", xbh1.x(0), band_top - 11.4, size=WIRE)
+    pen.hwire("Metal2", xbh1.x(0), boost_x + 14.8, band_top - 11.4)
+    pen.riser(boost_x + 14.8, band_top - 11.4, xbhp1.gate_y, "Metal2", "Metal1")
+
+    sheet.stack(cell, "Metal1", "Metal2", xbh2.x(1), band_top - 8.4, size=WIRE)
+    pen.hwire("Metal2", xbh2.x(1), boost_x + 8.5, band_top - 8.4)
+    pen.vwire("Metal2", boost_x + 8.5, band_top - 8.4, band_top - 2.1)
+    pen.hwire("Metal2", boost_x + 8.5, xbhp1.x(0), band_top - 2.1)
+    sheet.stack(cell, "Metal1", "Metal2", xbhp1.x(0), band_top - 2.1, size=WIRE)
+
+    boost_out = xbhp2.x(1)
+    sheet.stack(cell, "Metal1", "Metal3", boost_out, band_top - 2.1, size=WIRE)
+    sheet.stack(cell, "Metal1", "Metal3", xbln2.x(1), band_top - 9.4, size=WIRE)
+    pen.riser(boost_out, band_top - 2.1, track_a["gaten"])
+    pen.riser(boost_x + 21.0, midpoint(boost_vss)[1], track_a["vss"], "Metal1")
+
+    # bias mirrors, 1/10 um PMOS units in rows of ten: xpbl and xptf, xpref, xpnb, xprep
+    rows = []
+    for k in range(8):
+        y = band_top - 1.8 - 2.4 * k
+        if k == 0:
+            rows.append([pmos(pen, 1, 10, 1, bias_x, y), pmos(pen, 1, 10, 1, bias_x + 93.42, y)])
+        else:
+            rows.append([pmos(pen, 1, 10, 1 if k == 7 else 10, bias_x, y)])
+    oxide_over(pen, [unit for row in rows for unit in row])
+    xpbl, xptf = rows[0]
+    xprep = rows[7][0]
+    ibias_spine = pen.rect("Metal1", bias_x - 1.3, xprep.gate[1], bias_x - 0.5, rows[0][0].gate[3])
+    vdd_spine = pen.rect("Metal1", bias_x + 104.6, band_top - 23.0, bias_x + 105.4, band_top + 0.1)
+    for row in rows:
+        pen.bus([s for unit in row for s in unit.sources], row[0].bottom - 0.6, row[0].bottom - 0.2,
+                right=vdd_spine[2])
+        pen.rect("Metal1", ibias_spine[0], row[0].gate[1], row[-1].gate[2], row[0].gate[3])
+    for row in rows[1:6]:
+        pen.strap(row[0].drains, row[0].middle, left=ibias_spine[0] + 0.1)
+        sheet.stack(cell, "Metal1", "Metal2", bias_x - 0.9, row[0].middle, size=WIRE)
+    pen.strap(rows[6][0].drains, rows[6][0].middle, right=bias_x + 106.6)
+    pen.strap(xprep.drains, xprep.middle, right=bias_x + 107.8)
+    pen.riser(bias_x + 107.6, xprep.middle, track_a["qrep"])
+    pen.tap("ntap1", bias_x - 0.2, band_top - 23.2, bias_x + 105.4, band_top - 22.2)
+    pen.rect("NWell", bias_x - 2.0, band_top - 23.5, bias_x + 106.0, band_top + 0.5)
+    pen.hwire("Metal2", WIRE / 2, bias_x - 0.9, ibias_y)
+    sheet.stack(cell, "Metal1", "Metal2", bias_x - 0.9, ibias_y, size=WIRE)
+
+    # take IBIAS down to xpup
+    gate_to(pen, xprep, ibias_x + 0.2)
+    pen.riser(ibias_x, xpup[-1].gate_y, xprep.gate_y, "Metal1", "Metal1")
+
+    # tail of the low boost pair
+    tail_x = (xbl1.strips[1][2] + xbl2.strips[0][0]) / 2
+    sheet.stack(cell, "Metal1", "Metal2", xpbl.x(1), xpbl.middle, size=WIRE)
+    pen.hwire("Metal2", tail_x, xpbl.x(1), xpbl.middle)
+    pen.vwire("Metal2", tail_x, xpbl.middle, tailbl_y)
+    sheet.stack(cell, "Metal1", "Metal2", tail_x, tailbl_y, size=WIRE)
+
+    # bias NMOS: reference and its copies
+    pen.tap("ptap1", bias_x - 1.3, band_top - 25.0, bias_x + 104.1, band_top - 24.0)
+    xnref = nmos(pen, 1, 10, 10, bias_x, band_top - 27.0)
+    xnbh = nmos(pen, 1, 10, 1, bias_x, band_top - 29.4)
+    xnf = nmos(pen, 1, 10, 2, bias_x + 83.04, band_top - 29.4)
+    oxide_over(pen, [xnref, xnbh, xnf])
+    pen.tap("ptap1", bias_x - 1.3, band_top - 31.3, bias_x + 104.1, band_top - 30.3)
+    pen.rect("Metal1", bias_x - 1.3, band_top - 31.2, bias_x - 0.5, band_top - 24.1)
+    nbias_spine = pen.rect("Metal1", bias_x + 104.6, xnbh.gate[1], bias_x + 105.4, xnref.gate[3])
+    for row in ([xnref], [xnbh, xnf]):
+        pen.bus([s for unit in row for s in unit.sources], row[0].bottom - 0.6, row[0].bottom - 0.2,
+                left=bias_x - 1.3)
+        pen.rect("Metal1", row[0].gate[0], row[0].gate[1], nbias_spine[2], row[0].gate[3])
+    pen.strap(xnref.drains, xnref.middle, right=nbias_spine[2] - 0.1)
+    sheet.stack(cell, "Metal1", "Metal2", bias_x + 105.0, xnref.middle, size=WIRE)
+    pen.rect("Metal1", nbias_spine[2], xnref.gate[1], bias_x + 106.6, xnref.gate[3])
+    pen.riser(bias_x + 106.4, rows[6][0].middle, xnref.gate_y, "Metal2", "Metal1")
+    pen.strap(xnf.drains, xnf.middle, right=bias_x + 109.0)
+    pen.riser(bias_x + 108.8, xnf.middle, track_a["gatep"])
+    pen.riser(bias_x - 0.9, band_top - 30.8, track_a["vss"], "Metal1")
+
+    # take nbias down to xpdn
+    pen.riser(nbias_x, nbias_y, xnref.gate_y, "Metal1", "Metal1")
+
+    # tail of the high boost pair
+    sheet.stack(cell, "Metal1", "Metal2", xnbh.x(1), xnbh.middle, size=WIRE)
+    pen.hwire("Metal2", tail_x, xnbh.x(1), xnbh.middle)
+    pen.riser(tail_x, xnbh.middle, tailbh_y, "Metal2", "Metal1")
+
+    # loop filter, mirror load on VDD to the right of the input pair
+    load_y = band_top - 6.4
+    xpm1 = pmos(pen, 5.6, 28, 1, loop_x + 60.0, load_y, gate="bottom")
+    xpm2 = pmos(pen, 5.6, 28, 1, loop_x + 90.5, load_y, gate="bottom")
+    oxide_over(pen, [xpm1, xpm2])
+    pen.rect("NWell", xpm1.left - 0.7, load_y - 0.8, xpm2.right + 0.62, band_top + 0.5)
+    pen.extend([xpm1.strips[0], xpm2.strips[0]], band_top + 0.1)
+    pen.extend([xpm1.strips[1]], xpm1.gate[3])
+    pen.rect("Metal1", xpm1.gate[0], xpm1.gate[1], xpm2.gate[2], xpm1.gate[3])
+    loop_out = xpm2.x(1)
+    pen.riser(loop_out, xpm2.middle, track_a["gaten"], "Metal1")
+
+    # loop filter, input pair in a well of its own tied to the tail
+    pair_y = band_top - 12.8
+    xm1 = pmos(pen, 10, 10, 1, loop_x + 32.0, pair_y)
+    xm2 = pmos(pen, 10, 10, 1, loop_x + 45.0, pair_y)
+    oxide_over(pen, [xm1, xm2])
+    tailf = pen.tap("ntap1", loop_x + 31.5, band_top - 14.8, xm2.right + 0.5, band_top - 13.8)
+    pen.rect("NWell", loop_x + 31.0, band_top - 15.1, xm2.right + 1.0, band_top - 2.1)   # 1.8 um from the VDD well
+    pen.extend([xm1.strips[0], xm2.strips[0]], tailf[3] - 0.1)
+    sheet.stack(cell, "Metal1", "Metal2", xptf.x(1), xptf.middle, size=WIRE)
+    pen.hwire("Metal2", xptf.x(1), loop_x + 31.0, xptf.middle)
+    pen.vwire("Metal2", loop_x + 31.0, xptf.middle, band_top - 14.3)
+    pen.rect("Metal1", loop_x + 30.8, tailf[1], tailf[0] + 0.2, tailf[3])
+    sheet.stack(cell, "Metal1", "Metal2", loop_x + 31.0, band_top - 14.3, size=WIRE)
+    tap_x, vcm_x = loop_x + 33.0, loop_x + 54.0
+    pen.riser(tap_x, track_a["tap"], xm1.gate_y, "Metal2", "Metal1")
+    pen.riser(vcm_x, track_a["vcm"], xm2.gate_y, "Metal2", "Metal1")
+    fd_y = band_top - 16.0
+    fd1_x, fd2_x = loop_x - 0.9, loop_x + 116.2     # spines outside the wider output row
+    for device, spine_x in ((xm1, fd1_x), (xm2, fd2_x)):
+        sheet.stack(cell, "Metal1", "Metal2", device.x(1), band_top - 8.0, size=WIRE)
+        pen.vwire("Metal2", device.x(1), band_top - 8.0, fd_y)
+        pen.hwire("Metal2", device.x(1), spine_x, fd_y)
+        sheet.stack(cell, "Metal1", "Metal2", spine_x, fd_y, size=WIRE)
+
+    # loop filter, NMOS mirrors of 2/10 um units with xnd1 beside xnd2
+    mirror_rows = []
+    for k in range(5):
+        y = band_top - 20.5 - 3.4 * k
+        mirror_rows.append([nmos(pen, 2, 10, 5, loop_x, y), nmos(pen, 2, 10, 5, loop_x + 54.6, y)])
+
+    # outputs below, each of two 2.8/28 um fingers under its own diode
+    output_y = band_top - 38.3
+    xno1 = nmos(pen, 2.8, 28, 2, loop_x, output_y)
+    xno2 = nmos(pen, 2.8, 28, 2, xno1.right + 1.2, output_y)
+    mirror_rows.append([xno1, xno2])
+    oxide_over(pen, [unit for row in mirror_rows for unit in row])
+    pen.tap("ptap1", loop_x - 0.2, band_top - 17.5, fd2_x - 0.7, band_top - 16.5)
+    pen.tap("ptap1", loop_x - 0.2, band_top - 40.4, fd2_x - 0.7, band_top - 39.4)
+
+    # gate spines, and VSS down the middle, passing between xno1 and xno2
+    fd1_spine = pen.rect("Metal1", fd1_x - 0.4, xno1.gate[1], fd1_x + 0.4, fd_y + 0.2)
+    fd2_spine = pen.rect("Metal1", fd2_x - 0.4, xno1.gate[1], fd2_x + 0.4, fd_y + 0.2)
+    lowest_bus = mirror_rows[4][0].bottom - 0.6
+    pen.rect("Metal1", loop_x + 52.9, lowest_bus, loop_x + 53.9, band_top - 16.6)
+    gap_x = (xno1.right + xno2.left) / 2
+    pen.rect("Metal1", gap_x - 0.3, band_top - 40.3, gap_x + 0.3, lowest_bus + 0.4)
+    for left, right in mirror_rows:
+        pen.bus(left.sources + right.sources, left.bottom - 0.6, left.bottom - 0.2)
+        pen.rect("Metal1", fd1_spine[0], left.gate[1], left.gate[2], left.gate[3])
+        pen.rect("Metal1", right.gate[0], right.gate[1], fd2_spine[2], right.gate[3])
+    for left, right in mirror_rows[:5]:
+        pen.strap(left.drains, left.middle, left=fd1_spine[0] + 0.1)
+        sheet.stack(cell, "Metal1", "Metal2", fd1_x, left.middle, size=WIRE)
+        pen.strap(right.drains, right.middle, right=fd2_spine[2] - 0.1)
+        sheet.stack(cell, "Metal1", "Metal2", fd2_x, right.middle, size=WIRE)
+
+    # gaten straight down to channel A, fm straight up to the load's gate
+    pen.riser(xno1.x(1), xno1.middle, track_a["gaten"], "Metal1")
+    pen.riser(xno2.x(1), xno2.middle, xpm1.gate_y, "Metal1", "Metal1")
+    for x in (loop_x + 20.0, loop_x + 53.4, loop_x + 90.0):
+        sheet.stack(cell, "Metal1", "Metal2", x, band_top - 39.9, size=WIRE)
+        pen.vwire("Metal2", x, band_top - 39.9, track_a["vss"])
+
+    # channel A
+    for name, points in (("gaten", [boost_out, filter_n["far"][0], xno1.x(1), loop_out, risers["gaten"], gaten_tab]),
+                         ("tap", [tap[0], tap_tab, tap_x]),
+                         ("gatep", [filter_p["far"][0], risers["gatep"], bias_x + 108.8]),
+                         ("qrep", [risers["qrep"], bias_x + 107.6]),
+                         ("vcm", [vcm[0], risers["vcm"], vcm_x]),
+                         ("vss", [boost_x + 21.0, vss_trunk])):
+        pen.hwire("Metal2", min(points), max(points), track_a[name])
+    pen.riser(*filter_n["far"], track_a["gaten"], "Metal3")
+    pen.riser(*filter_p["far"], track_a["gatep"], "Metal3")
+
+    # ports
+    def edge(y):
+        return 0.0, round(y - PAD / 2, 3), PAD, round(y + PAD / 2, 3)
+
+    ports = {
+        "IN": ("Metal2", edge(electrode_y)),
+        "VINT": ("Metal2", edge(vint[1])),
+        "VCM": ("Metal3", (vcm_pin - PAD / 2, 0.0, vcm_pin + PAD / 2, PAD)),
+        "VREFL": ("Metal2", edge(vrefl_y)),
+        "VREFH": ("Metal2", edge(vrefh_y)),
+        "IBIAS": ("Metal2", edge(ibias_y)),
+        "VDD": ("Metal2", (0.0, band_top, width, height)),
+        "VSS": ("Metal2", (0.0, 0.0, width, RAIL)),
+    }
+    for name, (layer, box) in ports.items():
+        if labels:
+            sheet.pin(cell, layer, name, *box)
+        else:
+            pen.rect(layer, *box)
+    return cell, ports
+
+
+if __name__ == "__main__":
+    output = sys.argv[1] if len(sys.argv) > 1 else "build/gds/reset.gds"
+    sheet = Sheet()
+    cell, ports = draw(sheet)
+    sheet.write(cell, output)
