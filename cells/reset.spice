@@ -3,7 +3,7 @@
 
 * bias mirrors, 20 nA per unit
 xpref IBIAS IBIAS VDD VDD sg13_hv_pmos w=1u l=10u m=50   ; 1 uA from the bias block
-xptf tailf IBIAS VDD VDD sg13_hv_pmos w=1u l=10u m=1     ; 20 nA, loop filter tail
+xptf tailf IBIAS VDD VDD sg13_hv_pmos w=1u l=5u           ; 40 nA, loop filter tail, puts the zero near 150 Hz
 xpbl tailbl IBIAS VDD VDD sg13_hv_pmos w=1u l=10u m=1    ; 20 nA, low boost tail
 xpnb nbias IBIAS VDD VDD sg13_hv_pmos w=1u l=10u m=10    ; 200 nA into the NMOS reference
 xnref nbias nbias VSS VSS sg13_hv_nmos w=1u l=10u m=10   ; 20 nA per unit

@@ -208,3 +208,18 @@ physical steady state in about 50 s. In 132 runs of ``ac`` at ff_cold and ss_col
 132 mV of VCM (``signoff sim ... ac --schematic --samples 20``, 2026-12-20). The row
 ``vint_offset`` would show a run whose operating point had not settled, because its VINT would sit
 far from VCM.
+
+Settling after the window was centred
+-------------------------------------
+
+Centring the precharge window (design review A3) moved the lower window edge 61 mV below the gate
+level that +10 nA needs at ss_hot, where it had been 36 mV below. The gate now lands further from
+its level after a power-up or an enable, the boost drives VINT into a larger overshoot, and that
+overshoot decays through the loop's zero. ``signoff run`` of the extracted core gave 4.93 ms for
+``settle``, 5.00 ms for ``recovery`` and 5.07 ms for ``enable_wake``, all at ss_hot with +10 nA.
+The loop filter's tail was doubled to 40 nA (a 1/5 um unit), which doubles the integral path's
+gm and moves the zero from about 75 Hz to about 150 Hz. The reset loop's margin fell from at least
+74 degrees to at least 65 degrees (``servo`` on the schematic at ss_cold, ff_cold and ss_hot,
+-10, 0 and +10 nA), and the three figures became 4.05, 3.66 and 3.71 ms (``signoff sim`` of the
+extracted core at ss_hot, 2026-12-20). The zero now sits above the plan's f_c(min)/4, which the
+measured margin allows.

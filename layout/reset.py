@@ -517,12 +517,12 @@ def draw(sheet, labels=True):
     pen.riser(boost_out, band_top - 2.1, track_a["gaten"])
     pen.riser(boost_x + 21.0, midpoint(boost_vss)[1], track_a["vss"], "Metal1")
 
-    # bias mirrors, 1/10 um PMOS units in rows of ten: xpbl and xptf, xpref, xpnb, xprep
+    # bias mirrors, 1/10 um PMOS units in rows of ten (xptf 1/5 um): xpbl and xptf, xpref, xpnb, xprep
     rows = []
     for k in range(8):
         y = band_top - 1.8 - 2.4 * k
         if k == 0:
-            rows.append([pmos(pen, 1, 10, 1, bias_x, y), pmos(pen, 1, 10, 1, bias_x + 93.42, y)])
+            rows.append([pmos(pen, 1, 10, 1, bias_x, y), pmos(pen, 1, 5, 1, bias_x + 93.42, y)])
         else:
             rows.append([pmos(pen, 1, 10, 1 if k == 7 else 10, bias_x, y)])
     oxide_over(pen, [unit for row in rows for unit in row])
