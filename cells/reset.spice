@@ -17,12 +17,12 @@ xrbot tap VCM VSS rppd w=0.5u l=46u b=0         ; 24 k
 * proportional path
 xcz tap gaten cap_cmim w=115u l=115u            ; 20 p, zero with the integral path
 
-* loop filter, integral path (gm about 10 nS)
+* loop filter, integral path (gm about 20 nS)
 xm1 fd1 tap tailf tailf sg13_hv_pmos w=10u l=10u
 xm2 fd2 VCM tailf tailf sg13_hv_pmos w=10u l=10u
 xnd1 fd1 fd1 VSS VSS sg13_hv_nmos w=2u l=10u m=25
 xnd2 fd2 fd2 VSS VSS sg13_hv_nmos w=2u l=10u m=25
-xno1 gaten fd1 VSS VSS sg13_hv_nmos w=5.6u l=28u ; 1/25 of the pair current, 8 units of area for the VINT offset
+xno1 gaten fd1 VSS VSS sg13_hv_nmos w=5.6u l=28u ; 1/25 of the pair current, 160 um2 for the VINT offset
 xno2 fm fd2 VSS VSS sg13_hv_nmos w=5.6u l=28u
 xpm1 fm fm VDD VDD sg13_hv_pmos w=5.6u l=28u
 xpm2 gaten fm VDD VDD sg13_hv_pmos w=5.6u l=28u

@@ -16,17 +16,27 @@ RECORD = os.path.join("doc", "crossings.rst")
 
 
 def run(bench):
-    """One bench at every crossed corner; returns the judged rows and every value by corner."""
+    """One bench at every crossed corner, its output kept in the bench's log folder."""
     folder = os.path.join(LOGS, bench)
     command = ["signoff", "sim", CONFIG, bench, "--corner", ",".join(CORNERS), "--samples", "0", "--out", folder]
     print("running " + " ".join(command), flush=True)
     done = subprocess.run(command, capture_output=True, text=True)
     os.makedirs(folder, exist_ok=True)
     with open(os.path.join(folder, "sim.log"), "w") as handle:
-        handle.write(done.stdout + done.stderr)
+        handle.write(done.stdout + done.stderr + f"\nexit {done.returncode}\n")
+    return collect(bench)
 
+
+def collect(bench):
+    """The judged rows of one bench's last run and every value by corner."""
+    folder = os.path.join(LOGS, bench)
+    try:
+        with open(os.path.join(folder, "sim.log")) as handle:
+            output = handle.read()
+    except OSError:
+        output = ""
     rows = {}
-    for line in done.stdout.splitlines():
+    for line in output.splitlines():
         found = ROW.match(line.strip())
         if found:
             rows[found.group(1)] = (found.group(2), found.group(3) or "", found.group(4))
@@ -37,7 +47,7 @@ def run(bench):
             for entry in csv.DictReader(handle):
                 values.setdefault(entry["row"], []).append(f"{entry['value']} {entry['unit']} at {entry['where']}")
     if not rows:
-        rows["(none)"] = ("not measured", "", f"signoff sim exited with {done.returncode} and judged no row")
+        rows["(none)"] = ("not measured", "", f"no row was judged, see {folder}/sim.log")
     print(f"{bench}: " + ", ".join(f"{name} {status}" for name, (status, _, _) in rows.items()), flush=True)
     return [(bench, name, status, netlist, worst, values.get(name, [])) for name, (status, netlist, worst) in rows.items()]
 
@@ -52,8 +62,9 @@ def write_record(results, started):
         "Each block's short benches were run once at the corners that the specification's ranges allow",
         "but sign-off does not cover: slow MOS and cold at the high supply (ss_cold_hv, 3.6 V, -40 C),",
         "fast MOS and hot at the low supply (ff_hot_lv, 3.0 V, 85 C), and typical MOS at 3.3 V and 27 C",
-        "with the passives crossed (tt_rlow_chigh, tt_rhigh_clow). The netlists are the sign-off ones,",
-        "with the drawn core extracted, and mismatch samples are left out. Every row is judged against",
+        "with the passives crossed (tt_rlow_chigh, tt_rhigh_clow). The netlists are the sign-off ones:",
+        "the drawn core extracted (merged fingers) and the other blocks as schematics. Mismatch samples",
+        "are left out. Every row is judged against",
         f"the specification's limit or the project's own, as in sign-off. The logs are in ``{LOGS}``.",
         "",
         ".. list-table::",
@@ -66,7 +77,7 @@ def write_record(results, started):
         "     - Worst, then every value",
     ]
     for bench, name, status, netlist, worst, values in results:
-        detail = worst + (f" ({netlist})" if netlist else "")
+        detail = worst
         if values:
             detail += ". Values: " + "; ".join(values)
         lines += [f"   * - {bench}", f"     - {name}", f"     - {status}", f"     - {detail}"]
@@ -83,12 +94,20 @@ def write_record(results, started):
     return missed
 
 
-def main():
+def main(argv):
     os.makedirs(LOGS, exist_ok=True)
-    started = datetime.datetime.now().strftime("%Y-%m-%d %H:%M")
-    results = [row for bench in BENCHES for row in run(bench)]
+    stamp = os.path.join(LOGS, "started.txt")
+    if "--from-logs" in argv:
+        with open(stamp) as handle:
+            started = handle.read().strip()
+        results = [row for bench in BENCHES for row in collect(bench)]
+    else:
+        started = datetime.datetime.now().strftime("%Y-%m-%d %H:%M")
+        with open(stamp, "w") as handle:
+            handle.write(started + "\n")
+        results = [row for bench in BENCHES for row in run(bench)]
     return 1 if write_record(results, started) else 0
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv[1:]))

@@ -4,9 +4,9 @@ Design review
 The plan was reviewed before the first circuit, once for ordinary operation, once for limits,
 errors and mode changes, and once for its budgets, each by hand calculation on concrete cases.
 A second reading of the plan and the specification added four cases (R1 to R4). Every case below
-held for the plan as written. Cases 9 to 12 were found in the first circuit, and cases A1 onwards
-in the acquisition scheme that replaced its timed precharge, each read by hand and with
-simulations of the schematic before the scheme was built into the layout. The table gives the failing case, its severity, the fix now in the
+held for the plan as written. Cases 9 to 12 were found in the first circuit. Cases A1 to A5 were found in
+the acquisition scheme that replaced its timed precharge, by a separate pass that had no part in
+the scheme and worked its cases by hand and with simulations of the schematic. The table gives the failing case, its severity, the fix now in the
 design, and the run that covers it.
 
 .. list-table::
@@ -23,9 +23,10 @@ design, and the run that covers it.
        12 to 130 ms to bring the reset gates to the new current.
      - blocks ``function``
      - Quiescent current set translinearly (class-AB follower and diode), so the zero can sit near
-       80 Hz. A replica of the follower precharges the gate node for 0.3 ms after the bias
-       arrives. A normally-off boost (10 nA from differential pairs against VREFL = 0.2 VDD and
-       VREFH = 0.8 VDD) drives the gate node once VINT leaves that window.
+       150 Hz. A window comparator precharges the gate node from 400 nA sources while it is far
+       from a replica of the follower's level (case 9). A normally-off boost (10 nA from
+       differential pairs against VREFL = 0.2 VDD and VREFH = 0.8 VDD) drives the gate node once
+       VINT leaves that window.
      - ``function`` prints ``settle_ms``, held by the row ``settle`` at -10 and +10 nA at every
        corner. ``recovery`` steps the DC input and is held by the row ``recovery``.
    * - 2

@@ -177,3 +177,14 @@ class Sheet:
         options.add_cell(top.cell_index())
         self.layout.write(path, options)
         print(f"wrote {path} ({top.name})")
+
+
+def run(draw, name):
+    """Draw one block as a script: the output path is the first argument, build/gds/NAME.gds by default."""
+    path = sys.argv[1] if len(sys.argv) > 1 else os.path.join("build", "gds", f"{name}.gds")
+    sheet = Sheet()
+    cell, ports = draw(sheet)
+    print(f"{name} is {cell.dbbox().width():.2f} x {cell.dbbox().height():.2f} um")
+    for port, (layer, box) in ports.items():
+        print(f"  {port:6} {layer:9} " + " ".join(f"{value:.2f}" for value in box))
+    sheet.write(cell, path)

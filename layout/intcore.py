@@ -5,7 +5,7 @@ import sys
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import ota_int  # noqa: E402
 import reset  # noqa: E402
-from draw import Sheet, centre  # noqa: E402
+from draw import centre, run  # noqa: E402
 
 CF_SIDE = 25.8      # the cmim unit that C_D uses ten times
 GAP = 38.0          # between the amplifier and the reset block, room for C_F and the IN route
@@ -82,8 +82,4 @@ def draw(sheet):
 
 
 if __name__ == "__main__":
-    path = sys.argv[1] if len(sys.argv) > 1 else os.path.join("build", "gds", "intcore.gds")
-    sheet = Sheet()
-    cell, ports = draw(sheet)
-    print(f"intcore is {cell.dbbox().width():.2f} x {cell.dbbox().height():.2f} um")
-    sheet.write(cell, path)
+    run(draw, "intcore")

@@ -3,7 +3,7 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from draw import Sheet, centre  # noqa: E402
+from draw import centre, run  # noqa: E402
 
 # Block plan in um, origin at the bottom left corner
 RAIL = 2.4                   # VSS and VDD rails, Metal1 under Metal2
@@ -258,10 +258,4 @@ def draw(sheet, labels=True):
 
 
 if __name__ == "__main__":
-    path = sys.argv[1] if len(sys.argv) > 1 else os.path.join("build", "gds", "ota_int.gds")
-    sheet = Sheet()
-    cell, ports = draw(sheet)
-    print(f"ota_int is {cell.dbbox().width():.2f} x {cell.dbbox().height():.2f} um")
-    for name, (layer, box) in ports.items():
-        print(f"  {name:5} {layer} " + " ".join(f"{value:.2f}" for value in box))
-    sheet.write(cell, path)
+    run(draw, "ota_int")

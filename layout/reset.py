@@ -4,7 +4,7 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
-from draw import Sheet, centre, db, microns  # noqa: E402
+from draw import centre, db, microns, run  # noqa: E402
 
 RAIL = 2.4
 WIRE = 0.4
@@ -694,7 +694,4 @@ def draw(sheet, labels=True):
 
 
 if __name__ == "__main__":
-    output = sys.argv[1] if len(sys.argv) > 1 else "build/gds/reset.gds"
-    sheet = Sheet()
-    cell, ports = draw(sheet)
-    sheet.write(cell, output)
+    run(draw, "reset")

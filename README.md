@@ -10,7 +10,8 @@ returns up to +-10 nA of electrode DC current, so the integrator needs no reset 
 ```
                  +----------------------------- reset -----------------------------+
                  |  source-connected class-AB pair <-- gate filters <-- gm-C loop   |
-                 |  (sub-threshold, sources at IN)     filter and boost <-- 1/41 <--+
+                 |  (sub-threshold, sources at IN)     filter, boost,    <-- 1/41 <--+
+                 |                                     window precharge             |
                  v                                                                  |
  sensor   IN ----+----------[ C_F 1p ]----------+                                   |
 i_s || 5p        |                              |                                   |
@@ -38,52 +39,43 @@ i_s || 5p        |                              |                               
 | TRIM2, TRIM1, TRIM0 | input | static gain trim, R_FD = 88 kOhm + 3 kOhm x code, code 4 by default |
 | VDD, VSS | supply | 3.0 to 3.6 V |
 
-## Results
+## Reset loop and acquisition
 
-Every figure below comes from `signoff run signoff/abbintdiff.toml` (run on 2026-12-20, all
-four corners, schematic netlists with estimated wire loads, intcore not yet drawn) and, for
-pm_core, from `signoff run signoff/intcore.toml`. Corners: tt (3.3 V, 27 C), ss_hot (3.0 V, 85 C,
-R and C high), ss_cold (3.0 V, -40 C, R and C high), ff_cold (3.6 V, -40 C, R and C low).
+The reset loop senses VINT through a 1/41 rppd attenuator, integrates the tap's error in a gm-C
+filter (a 40 nA PMOS pair whose output mirrors feed the gate node) and couples the tap straight to
+the gate node through a 20 pF capacitor, which is the proportional path. The gate node drives a
+source follower and a PMOS diode that set the quiescent current of the two sub-threshold reset
+devices at IN translinearly, and each gate has its own 1 MOhm and 10 pF filter near 16 kHz.
 
-| row | figure | worst | at | limit | status |
-|---|---|---|---|---|---|
-| gain | transimpedance at 100 kHz | 0.881 MOhm (0.881 to 1.099) | ff_cold | 0.8 to 1.2 | met, schematic |
-| bandwidth | upper -3 dB, 5 pF source | 1.72 MHz | ss_cold | at least 1 MHz | met, schematic (extracted core pending) |
-| noise | input noise at 100 kHz, +-10 nA | 91.1 fA/rtHz | ss_hot, -10 nA | at most 200 | met, schematic |
-| noise_no_dc | input noise at 100 kHz, no DC (stretch) | 77.5 fA/rtHz | ss_hot | at most 100 | met, schematic |
-| thd | THD at 100 kHz, 0.5 Vpp out | -83.4 dB | ff_cold, -10 nA | at most -60 dB | met, schematic |
-| low_corner | lower -3 dB, -10 to +10 nA | 1472 Hz | ff_cold, -10 nA | at most 2000 Hz | met, schematic |
-| gain_flatness | 100 kHz gain move across +-10 nA | 0.197 % | ff_cold | at most 1 % | met, schematic |
-| power | supply power with IREF, 3.3 V | 3.12 mW | tt | at most 6 mW | met, schematic |
-| function_tt | transient gain after power-up, +10 nA | 0.987 MOhm | tt | 0.8 to 1.2 | met, schematic |
-| function | the same at every corner | 0.880 MOhm | ff_cold | 0.8 to 1.2 | met, schematic |
-| gain_mismatch | gain, 20 mismatch samples | 0.987 MOhm | tt | 0.8 to 1.2 | met, schematic |
-| thd_mismatch | THD at +10 nA, 10 samples | -89.1 dB | tt | at most -60 dB | met, schematic |
-| low_corner_mismatch | lower corner at +-10 nA, 10 samples | 1546 Hz | ff_cold, -10 nA | at most 2000 Hz | met, schematic |
-| pm_integrator | integrator loop, 5 pF source | 98.9 deg | ff_cold | at least 45 | met, schematic |
-| pm_differentiator | differentiator loop | 76.0 deg | ff_cold | at least 45 | met, schematic |
-| pm_vcm | mid-rail buffer loop | 80.9 deg | ff_cold | at least 45 | met, schematic |
-| pm_reset | reset loop at -10, 0, +10 nA | 77.3 deg | ss_cold, +10 nA | at least 45 | met, schematic |
-| pm_integrator_nosensor | integrator loop, no sensor | 110.4 deg | ss_hot | at least 45 | met, schematic |
-| settle | power-up until VINT within 0.25 V, +-10 nA | 3.31 ms | ss_cold, +10 nA | at most 5 ms | met, schematic |
-| recovery | DC steps 0, +10, 0, -10, 0 nA | 4.15 ms | ss_hot | at most 5 ms | met, schematic |
-| pm_core | drawn core's amplifier loop | 98.9 deg | ff_cold | at least 45 | schematic only; pending until intcore is drawn |
-| model | model against transistors at 100 kHz | not built | | at most 0.5 dB | pending |
+The loop is too slow for large errors, so two mechanisms act outside its linear range. A boost
+adds 10 nA into the gate node while VINT is outside 0.2 VDD to 0.8 VDD. A window comparator
+compares the gate node with a replica of the follower at VCM (half the follower's current, which
+centres the window on the gate levels of -10 and +10 nA) and switches a 400 nA source onto the
+gate node while it is outside about n U_T ln 24 (77 to 126 mV over the corners) on either side. The
+precharge depends only on that state, so a supply ramp of any length, an enable toggle or a lost
+gate all start it, and it keeps IN within about 0.15 V of VCM while it runs.
 
-The noise bench also splits the input noise by block (`scripts/noise_shares.py` on the per-device
-noise of the same run). At the worst case, ss_hot with -10 nA:
+## The drawn core
 
-| block | input-referred share at 100 kHz |
-|---|---|
-| reset branch, shot noise of the sink and source included | 68.6 fA/rtHz |
-| differentiator (R_FD and ota_diff) | 44.6 fA/rtHz |
-| ota_int | 32.1 fA/rtHz |
-| vcm (VCM and VCMF) | 20.5 fA/rtHz |
-| total | 91.1 fA/rtHz |
+intcore (ota_int, C_F and the reset block) is drawn by `layout/intcore.py` from the leaf scripts
+`layout/ota_int.py` and `layout/reset.py`, which place the kit's PCells one at a time. The core is
+446.9 x 207.8 um. The input pair is four units of 30 fingers a side in a common-centroid pattern
+(AB, BA, BA, AB) with dummies at the row ends, inside an ntap ring on its tail and a ptap ring on
+VSS. The mirror pair is interleaved with dummies. C_F is the 25.8 um cmim unit that C_D uses ten
+times, with its bottom plate on VINT. Each translinear pair of the reset block (follower with the
+reset NMOS, diode with the reset PMOS) sits side by side in one orientation, the two gate filters
+are identical and side by side, and the reset devices sit in their own guard rings next to the IN
+port.
 
-The rows settle, recovery and pm_integrator_nosensor are the project's own and come from the
-design review. Everything that is not met or not built stands in `signoff/pending`, which
-`make check` prints at the end.
+Magic extracts the core and netgen matches it (`signoff run signoff/intcore.toml`).
+`make extracted` merges the extraction's parallel fingers (598 MOS fingers into 57 devices, all
+wiring capacitance kept) so that the transients of the channel benches fit in CI, and both
+configurations simulate that netlist. The extracted coupling between IN and VINT is 2.1 fF
+(0.2 % of C_F), and IN carries 168 fF of wiring to ground, most of it the input pair's gate routes.
+
+![intcore layout](doc/intcore.png)
+
+@@RESULTS@@
 
 ## Using the project
 
@@ -96,7 +88,11 @@ failing item stands in `signoff/pending`.
 |---|---|
 | `make` | the function bench at the typical corner, with its figures |
 | `make sim BENCH=ac CORNER=ff_cold` | one bench at one corner |
-| `make check` | the test command: the unit tests, then `signoff run` on each configuration in `signoff/`, then the pending list |
+| `make layout` | `build/gds/intcore.gds` from the layout scripts (needs a Python with the klayout module, `PYTHON_EXE`) |
+| `make extracted` | Magic's extraction of the core and its merged netlist, `build/extracted/intcore.merged.spice` |
+| `make picture` | `doc/intcore.png` from the GDS |
+| `make crossings` | each block's short benches at the crossed corners, recorded in `doc/crossings.rst` (outside CI, about an hour) |
+| `make check` | the test command: the unit tests, the layout and its extraction, then `signoff run` on each configuration in `signoff/`, then the pending list |
 
 The benches are plain ngspice decks in `benches/`, and every cell is a hand-written subcircuit in
 `cells/`. The limits in `signoff/*.limits.toml` are locked copies and are never edited.
@@ -105,5 +101,6 @@ The benches are plain ngspice decks in `benches/`, and every cell is a hand-writ
 
 - `doc/design_review.rst`: the cases found in the plan, their fixes and the runs that cover them.
 - `doc/design_failures.rst`: designs that did not work at first, with cause and fix.
+- `doc/crossings.rst`: the crossed-corner runs, written by `make crossings`.
 - The reference tutorial is cited as "Low-Noise Impedance Sensing: Circuits and
   Micro-Technological Applications" (IEEE RTSI 2015), section on continuous-time active reset.
