@@ -202,12 +202,15 @@ at 0.5 V). The same deck converged with an ideal mid-rail or with the small mirr
 channels raise the already huge DC gain of the reset loop at nanoamperes, which the Newton steps
 cannot follow. Every configuration now sets ``rshunt=1e12`` (in place of ``1e13``) with
 ``gmin=1e-13``, which lets source stepping through more often and moves VINT by about 10 mV, and
-sets the last fallback to a 12 ms power-up transient (``optran 1 1 1 1u 12m 0``), which reaches the
-physical steady state in about 50 s. In 132 runs of ``ac`` at ff_cold and ss_cold with -10, 0 and
-+10 nA and 20 mismatch samples, 44 needed that fallback and every one converged, with VINT within
-132 mV of VCM (``signoff sim ... ac --schematic --samples 20``, 2026-12-20). The row
-``vint_offset`` would show a run whose operating point had not settled, because its VINT would sit
-far from VCM.
+sets the last fallback to a 12 ms power-up transient, which reaches the physical steady state. In
+132 runs of ``ac`` at ff_cold and ss_cold with -10, 0 and +10 nA and 20 mismatch samples, 44
+needed that fallback (then with a 1 us step) and every one converged, with VINT within 132 mV of
+VCM (``signoff sim ... ac --schematic --samples 20``, 2026-12-20). The first clean-clone
+``.ci/run`` then stopped one of its 16 fallbacks with "timestep too small" (``ac``, ff_cold,
++10 nA, mismatch sample 8). All 16 passed with a 500 ns step and with a 2 us step (each operating
+point rerun alone, 2026-12-20), so the configurations use ``optran 1 1 1 500n 12m 0``, about 80 s
+for each fallback. The row ``vint_offset`` would show a run whose operating point had not settled,
+because its VINT would sit far from VCM.
 
 Settling after the window was centred
 -------------------------------------
