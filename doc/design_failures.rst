@@ -210,7 +210,10 @@ VCM (``signoff sim ... ac --schematic --samples 20``, 2026-12-20). The first cle
 +10 nA, mismatch sample 8). All 16 passed with a 500 ns step and with a 2 us step (each operating
 point rerun alone, 2026-12-20), so the configurations use ``optran 1 1 1 500n 12m 0``, about 80 s
 for each fallback. The row ``vint_offset`` would show a run whose operating point had not settled,
-because its VINT would sit far from VCM.
+because its VINT would sit far from VCM. In the failing sample, removing only the vcm block's
+bypass switch between VCM and VCMF (or the one in its input filter) also let the direct steps
+converge, which points at the timed start-up logic of that block (design review A5) as the part
+that the Newton steps cannot follow.
 
 Settling after the window was centred
 -------------------------------------

@@ -75,7 +75,66 @@ configurations simulate that netlist. The extracted coupling between IN and VINT
 
 ![intcore layout](doc/intcore.png)
 
-@@RESULTS@@
+## Results
+
+Every figure below comes from the clean-clone `.ci/run` of 2026-12-20 (`signoff run
+signoff/abbintdiff.toml` and `signoff run signoff/intcore.toml`, 24 minutes on 8 cores), at the
+four corners: tt (3.3 V, 27 C), ss_hot (3.0 V, 85 C, R and C high), ss_cold (3.0 V, -40 C, R and C
+high) and ff_cold (3.6 V, -40 C, R and C low). The drawn core runs as its extracted netlist
+(merged fingers, all wiring capacitance) and the other blocks as schematics, so every row marked
+"extracted core" below depends on the layout.
+
+| row | figure | worst | at | limit | status |
+|---|---|---|---|---|---|
+| gain | transimpedance at 100 kHz | 0.879 MOhm (0.879 to 1.097) | ff_cold | 0.8 to 1.2 | met, extracted core |
+| bandwidth | upper -3 dB, 5 pF source | 1.73 MHz | ss_cold | at least 1 MHz | met, extracted core |
+| noise | input noise at 100 kHz, +-10 nA | 88.3 fA/rtHz | ss_hot, -10 nA | at most 200 | met, extracted core |
+| noise_no_dc | input noise at 100 kHz, no DC (stretch) | 73.6 fA/rtHz | ss_hot | at most 100 | met, extracted core |
+| thd | THD at 100 kHz, 0.5 Vpp out | -84.0 dB | ff_cold, -10 nA | at most -60 dB | met, extracted core |
+| low_corner | lower -3 dB, -10 to +10 nA | 1143 Hz | ff_cold, -10 nA | at most 2000 Hz | met, extracted core |
+| gain_flatness | 100 kHz gain move across +-10 nA | 0.202 % | ff_cold | at most 1 % | met, extracted core |
+| power | supply power with IREF, 3.3 V | 3.12 mW | tt | at most 6 mW | met, extracted core |
+| function_tt | transient gain after power-up, +10 nA | 0.986 MOhm | tt | 0.8 to 1.2 | met, extracted core |
+| function | the same at every corner | 0.878 MOhm | ff_cold | 0.8 to 1.2 | met, extracted core |
+| gain_mismatch | gain, 20 mismatch samples | 0.985 MOhm | tt | 0.8 to 1.2 | met, extracted core |
+| thd_mismatch | THD at +10 nA, 10 samples | -96.3 dB | tt | at most -60 dB | met, extracted core |
+| low_corner_mismatch | lower corner at +-10 nA, 10 samples | 1250 Hz | ff_cold, -10 nA | at most 2000 Hz | met, extracted core |
+| pm_integrator | integrator loop, 5 pF source | 100.0 deg | ss_hot | at least 45 | met, extracted core |
+| pm_differentiator | differentiator loop | 75.3 deg | ff_cold | at least 45 | met, extracted core |
+| pm_vcm | mid-rail buffer loop | 80.8 deg | ff_cold | at least 45 | met, extracted core |
+| pm_reset | reset loop at -10, 0, +10 nA | 65.0 deg | ff_cold, +10 nA | at least 45 | met, extracted core |
+| pm_core | drawn core's amplifier loop alone | 100.0 deg | ss_hot | at least 45 | met, extracted core |
+| model | model against transistors at 100 kHz | not built | | at most 0.5 dB | pending |
+| pm_integrator_nosensor | integrator loop, no sensor | 105.3 deg | ss_cold | at least 45 | met, extracted core |
+| pm_vcm_servo | mid-rail replica servo loop | 83.5 deg | ff_cold | at least 45 | met, extracted core |
+| vint_offset | VINT - VCM at the operating point, 20 samples | 104 mV | tt | at most 150 mV | met, extracted core |
+| settle | power-up until VINT within 0.25 V, ramps of 10 us, 1 ms, 10 ms, +-10 nA | 4.16 ms | ss_hot, +10 nA, 1 ms | at most 5 ms | met, extracted core |
+| recovery | DC steps 0, +10, 0, -10, 0 nA | 3.66 ms | ss_hot | at most 5 ms | met, extracted core |
+| thd_swing | output swing of the THD runs | 0.500 V | every corner | 0.49 to 0.51 V | met, extracted core |
+| enable_wake | EN low for 1 ms, then high, until VINT within 0.25 V | 3.71 ms | ss_hot, +10 nA | at most 5 ms | met, extracted core |
+| enable_off_current | supply current of the IP with EN low | 12.8 nA | ss_hot, -10 nA | at most 1 uA | met, extracted core |
+
+pm_core comes from `signoff/intcore.toml`, which also passes DRC (no violation), LVS (64 devices and
+12 ports match), extraction and its planted layout fault (a missing via on the IN route, caught by
+LVS). The rows from pm_integrator_nosensor down are the project's own and come from the design
+review. The largest DC error of the electrode, |V(IN) - V(VCM)| after VCM has settled during
+acquisition, is 171 mV (`function`, ss_hot, -10 nA, 1 ms ramp).
+
+The noise bench also splits the input noise by block (`scripts/noise_shares.py` on the per-device
+noise of the same run, with the extracted core's devices assigned by the nets they touch). At the
+worst case, ss_hot with -10 nA:
+
+| block | input-referred share at 100 kHz |
+|---|---|
+| reset branch, shot noise of the sink and source included | 66.6 fA/rtHz |
+| differentiator (R_FD and ota_diff) | 44.7 fA/rtHz |
+| ota_int | 29.7 fA/rtHz |
+| vcm (VCM and VCMF) | 20.4 fA/rtHz |
+| total | 88.3 fA/rtHz |
+
+The crossed corners (slow and cold at 3.6 V, fast and hot at 3.0 V, typical MOS with the passives
+crossed) are recorded in `doc/crossings.rst`, where every row is met. Everything that is not met
+or not built stands in `signoff/pending`, which `make check` prints at the end.
 
 ## Using the project
 
