@@ -5,7 +5,7 @@ CORNER ?= tt
 PYTHON_EXE ?= python3
 LAYOUT := layout/intcore.py layout/ota_int.py layout/reset.py layout/draw.py
 
-.PHONY: function sim check unit netlists layout extracted picture crossings pending clean
+.PHONY: function sim check unit netlists layout extracted picture crossings model model-records plots datasheet pending clean
 
 # function bench at one corner
 function:
@@ -14,6 +14,37 @@ function:
 # any bench at one corner: make sim BENCH=ac CORNER=ff_cold
 sim:
 	signoff sim signoff/abbintdiff.toml $(BENCH) --corner $(CORNER)
+
+# the Verilog-A model, compiled by OpenVAF
+model: build/model/abbintdiff.osdi
+
+build/model/abbintdiff.osdi: model/abbintdiff.va
+	@mkdir -p $(@D)
+	openvaf $< -o $@
+
+# the model's response and DC-step recovery at every corner, recorded in doc/model_records.rst
+# (outside CI, about 10 minutes)
+model-records: model netlists layout extracted
+	python3 model/records.py
+
+# matplotlib for the datasheet curves, from PyPI into a virtual environment of its own
+VENV := build/venv
+
+$(VENV)/.matplotlib:
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet matplotlib numpy
+	@touch $@
+
+# datasheet curves and figures at every corner, and the supply rejection (outside CI, about 25 minutes)
+plots: $(VENV)/.matplotlib netlists layout extracted
+	$(VENV)/bin/python scripts/datasheet_plots.py
+	@for corner in tt ss_hot ss_cold ff_cold; do \
+	  signoff sim signoff/abbintdiff.toml psrr --corner $$corner --out build/datasheet/psrr_$$corner || exit $$?; \
+	done
+
+# doc/datasheet.rst from its template, the last make check and make plots
+datasheet:
+	python3 scripts/datasheet.py
 
 # the drawn core's schematic with its leaf cells, for LVS and the core bench
 netlists: build/netlist/intcore.spice
@@ -49,9 +80,12 @@ crossings: netlists layout extracted
 unit:
 	python3 tests/test_noise_shares.py
 	python3 tests/test_merge_parallel.py
+	python3 tests/test_model_fit.py
+	python3 tests/test_datasheet.py
+	python3 tests/test_datasheet_plots.py
 
 # whole sign-off of every configuration, then the open rows
-check: unit netlists layout extracted
+check: unit model netlists layout extracted
 	@for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  signoff run $$config || exit $$?; \

@@ -20,5 +20,16 @@ echo "in_fa = $&in_fa"
 * keep every source for the block shares
 set filetype=ascii
 write noise_contributions.raw
+
+* sweep the input-referred spectrum
+noise v(out) isen dec 10 1k 10Meg
+
+* Step back from the integrated noise to the spectrum by position, because the
+* plot's number depends on the analyses that ran before it.
+setplot previous
+let in_spectrum = inoise_spectrum
+set wr_singlescale
+set wr_vecnames
+wrdata noise_spectrum.txt in_spectrum
 .endc
 .end

@@ -229,3 +229,33 @@ gm and moves the zero from about 75 Hz to about 150 Hz. The reset loop's margin 
 -10, 0 and +10 nA), and the three figures became 4.05, 3.66 and 3.71 ms (``signoff sim`` of the
 extracted core at ss_hot, 2026-12-20). The zero now sits above the plan's f_c(min)/4, which the
 measured margin allows.
+
+Trim range at the fast cold corner
+----------------------------------
+
+The first trim law, R_FD = 88 kOhm + 3 kOhm x code, covers -12 % to +9 % around code 4. At
+ff_cold rppd is 10 % low and another 1 % low from the cold, so code 4 gives 0.884 MOhm and code 7
+only 0.955 MOhm, 4.5 % short of 1 MOhm (``trim`` at ff_cold, 2026-12-21). The segments are now
+3.6, 7.2 and 14.4 kOhm with 85.1 kOhm fixed, R_FD = 85.6 kOhm + 3.6 kOhm x code with code 4
+still 100 kOhm, so code 7 reaches 0.977 MOhm at ff_cold. The steps are 3.0 to 3.3 % of 1 MOhm
+there (design review T2 gives the reason for the step size).
+
+Model recovery from a 10 nA step
+--------------------------------
+
+The first fitted model matched the transistors' 100 kHz gain within 0.02 dB at every corner, but
+settled 0.64 ms sooner than the transistors after a 0 to +10 nA step at tt (the model bench,
+2026-12-21). Three causes were found by running the model and the transistors side by side with
+the gate node saved. The amplifier's soft output clamp drew microamperes 60 mV inside its limit, so
+the model's VINT stopped at 0.27 V where the transistors reach 0.17 V. The internal amplifier
+nodes now work at nanofarads, the clamp knee is 2 mV, and the limits come from a block run of
+each amplifier driven open loop. The sink's gate reaches it through the level shift, whose
+follower and diode carry 40 nA, so under slew it lags the source's gate by their 1/gm. The model
+adds that resistance to the sink's gate filter. The window precharge switched over 5 mV, so
+6 nA of its 400 nA pushed the gate up while the gate was still 21 mV inside the window, where the
+transistors' comparator gives nothing. Its edge is now 1 mV wide. The error at tt fell to
+0.25 ms. At ss_hot the model still settles 1.35 ms sooner (2.27 against 3.61 ms): the waveforms
+agree to within 0.1 V for 1.9 ms, and then the transistors' third lobe crosses 0.25 V where the
+model's stays below it, because the low boost sits at its threshold in the second lobe. A lag of
+30 to 60 us on half of the loop filter's output, for the slow PMOS output mirror, was tried and
+made the ss_hot error larger, so it was not kept.

@@ -6,8 +6,12 @@ errors and mode changes, and once for its budgets, each by hand calculation on c
 A second reading of the plan and the specification added four cases (R1 to R4). Every case below
 held for the plan as written. Cases 9 to 12 were found in the first circuit. Cases A1 to A5 were found in
 the acquisition scheme that replaced its timed precharge, by a separate pass that had no part in
-the scheme and worked its cases by hand and with simulations of the schematic. The table gives the failing case, its severity, the fix now in the
-design, and the run that covers it.
+the scheme and worked its cases by hand and with simulations of the schematic. Cases T1 and T2
+were found in the gain trim, when its law was widened from 88 kOhm + 3 kOhm x code (which cannot
+reach 1 MOhm within 3 % at ff_cold: code 7 gives 0.955 MOhm), by a separate pass that worked the
+proposed 84 kOhm + 4 kOhm x code by hand and with two simulations at ss_cold and ss_hot. The
+table gives the failing case, its severity, the fix now in the design, and the run that covers
+it.
 
 .. list-table::
    :header-rows: 1
@@ -182,3 +186,26 @@ design, and the run that covers it.
      - None yet. The vcm bypass should follow the state (VCMF against VCM) rather than a timer,
        in the same way as the reset precharge. It stands in ``signoff/pending``.
      - ``function`` at every corner with ``ramp`` of 1 ms (row ``settle``).
+   * - T1
+     - Every trim pin drives its switch gate straight from the pin, so code 4 is a default only
+       where the pins are tied. An open gate can sit part-way on: at 3.0 V the switch is part-way
+       on for gates at 0.80 to 0.98 V, and with TRIM2 where its on-resistance equals its segment,
+       THD is -39.3 dB at ss_cold and -42.4 dB at ss_hot.
+     - blocks ``thd`` on a part with an open trim pin
+     - Each pin has a 100 nA pull to its code-4 level (TRIM2 up, TRIM1 and TRIM0 down), mirrored
+       from ota_diff's 10 uA bias, so the pulls are off with EN low and draw nothing from a pin
+       driven to a rail of its own side.
+     - ``trim`` leaves every pin open and prints the gain against code 4, held within 0.5 % by the
+       row ``trim_default``.
+   * - T2
+     - A part trimmed once at 27 C: with a 4 % step the best code can be 2.2 % off, and rppd moves
+       the gain by -0.96 % to -40 C and +1.12 % to 85 C, so a part at 266.9 ohm/sq trimmed to
+       +2.15 % reads +3.33 % at 85 C.
+     - eats margin (the per-corner row passes)
+     - The step is 3.6 kOhm with code 4 still 100 kOhm: R_FD = 85.6 kOhm + 3.6 kOhm x code, so the
+       best code is within 1.8 % at 27 C and within 2.9 % after the temperature drift, and code 7
+       (110.8 kOhm) still reaches ff_cold. A fourth trim bit would give real margin at the cost of
+       a pin.
+     - ``trim`` at every corner (rows ``trim_best``, ``trim_step`` and ``trim_step_max``). A part
+       trimmed at 27 C and run at -40 C and 85 C is not a locked corner and was worked by hand
+       only.

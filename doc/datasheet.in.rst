@@ -1,0 +1,209 @@
+abbintdiff current front end
+============================
+
+abbintdiff is the continuous-time current front end of one microelectrode impedance channel in
+IHP SG13G2, built from sg13_hv MOS, rppd resistors and cmim capacitors on a 3.0 to 3.6 V supply.
+It holds the electrode at mid-rail and gives OUT = VCM + 1 MOhm x i_in from below 2 kHz to beyond
+1 MHz, with under 100 fA/rtHz of input noise at 100 kHz. A continuous active-reset loop returns up
+to +-10 nA of electrode DC current, so the channel needs no reset switch, clock or logic.
+
+Design
+------
+
+The electrode current is integrated on C_F = 1 pF by ota_int, a two-stage Miller amplifier with a
+large PMOS input pair, whose non-inverting input sits at VCMF, a filtered copy of VCM. Its output
+VINT drives C_D = 10 pF into the summing node of the differentiator, where R_FD = 100 kOhm with
+C_FD = 0.9 pF closes the loop of ota_diff. The gain is R_FD x C_D / C_F, and because C_D is ten
+units of C_F it depends only on R_FD, which the three trim pins set. The upper pole is R_FD x C_FD
+near 1.8 MHz.
+
+The reset loop senses VINT through a 1/41 rppd attenuator and integrates the tap's error in a
+40 nA gm-C filter, with a 20 pF capacitor from the tap as the proportional path. The gate node
+drives a source follower and a PMOS diode, which set the quiescent current of two sub-threshold
+devices at IN translinearly to about 3.5 nA: an NMOS from VDD that sources current into IN and a
+PMOS to VSS that sinks it. Both gates have their own 1 MOhm and 10 pF filter. The lower -3 dB
+corner is the loop's crossover, which grows with the DC current through the class-AB law and stays
+below 2 kHz at +-10 nA.
+
+Large errors are handled by two mechanisms outside the loop's linear range. A 10 nA boost moves
+the gate node while VINT is outside 0.2 VDD to 0.8 VDD, and a window comparator against a replica
+of the follower switches 400 nA onto the gate node while it is more than about 0.1 V from its
+quiescent level. Both depend only on the state of the loop, so a supply ramp of any length, an EN
+toggle or a step of the DC current starts them, and each settles within 5 ms.
+
+::
+
+                 +----------------------------- reset -----------------------------+
+                 |  class-AB pair at IN <-- gate filters <-- gm-C loop filter,      |
+                 |  (sub-threshold)                          boost, precharge <-- 1/41 <--+
+                 v                                                                   |
+ sensor   IN ----+----------[ C_F 1p ]----------+                                    |
+ i || 5p         |                              |                                    |
+                 +---(-)                        |                                    |
+                      ota_int ------------------+-- VINT --+-------------------------+
+        VCMF ----(+)                                       |
+                                                       [ C_D 10p ]
+                                                           |      +--[ R_FD 100k, trim ]--+
+                                                           +------+--[ C_FD 0.9p ]--------+
+                                                           +---(-)                        |
+                                                                ota_diff -----------------+-- OUT
+                                            VCM -----------(+)
+ IREF -> bias (cascoded mirrors, EN) -> every block    VDD/2 rppd divider -> vcm buffer -> VCM, VCMF
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - pin
+     - direction
+     - type
+     - range and use
+   * - IN
+     - input
+     - analog
+     - electrode; held at VCMF within a few millivolts. DC current up to +-10 nA
+   * - OUT
+     - output
+     - analog
+     - VCM + 1 MOhm x i_in; drives 10 pF. 0.5 Vpp at 100 kHz and above
+   * - VCM
+     - output
+     - analog
+     - VDD/2, buffered; returns the sensor (counter electrode) and references the next stage
+   * - IREF
+     - input
+     - current
+     - 10 uA sunk by the IP; sits near 1 V. Held low with EN low, so the reference keeps a path
+   * - EN
+     - input
+     - static logic, VDD domain
+     - high (within 0.3 V of VDD): on; low (within 0.3 V of VSS): every branch off
+   * - TRIM2, TRIM1, TRIM0
+     - input
+     - static logic, VDD domain
+     - gain trim, R_FD = 85.6 kOhm + 3.6 kOhm x code, code = 4 TRIM2 + 2 TRIM1 + TRIM0. Each pin
+       has a 100 nA pull to code 4 (TRIM2 up, the others down), so open pins give code 4
+   * - VDD, VSS
+     - supply
+     - power
+     - 3.0 to 3.6 V
+
+Operating conditions
+--------------------
+
+Every figure below holds for these conditions unless a row names others.
+
+.. list-table::
+   :header-rows: 1
+
+   * - condition
+     - value
+   * - supply
+     - 3.0 to 3.6 V (3.3 V typical)
+   * - temperature
+     - -40 to 85 C
+   * - reference
+     - 10 uA into IREF from a source with 10 MOhm in parallel
+   * - sensor
+     - a current source with 5 pF in parallel, returned to VCM; DC current -10 to +10 nA
+   * - electrode wiring
+     - 150 fF from IN to VSS
+   * - load
+     - 10 pF from OUT to VSS
+   * - trim
+     - code 4 unless a row names another
+
+The corners are tt (3.3 V, 27 C), ss_hot (3.0 V, 85 C, rppd and cmim high), ss_cold (3.0 V,
+-40 C, rppd and cmim high) and ff_cold (3.6 V, -40 C, rppd and cmim low). The drawn core (ota_int,
+C_F and the reset block) runs as its extracted netlist with all wiring capacitance, and the other
+blocks as schematics with estimated wire loads.
+
+Results
+-------
+
+The table is written by ``make datasheet`` from the reports of the last sign-off, ``signoff run
+signoff/abbintdiff.toml`` and ``signoff run signoff/intcore.toml`` (``make check``, @RUNDATE@).
+Each row gives its worst value and where it occurred, then the range over every run of that row.
+Rows up to ``noise_no_dc`` and ``function_tt`` to ``pm_reset`` are the specification's; the
+others are the project's own, from the design review.
+
+@RESULTS@
+
+The drawn core's own checks in the same run:
+
+@CHECKS@
+
+Curves
+------
+
+These plots are drawn by ``make plots`` (``scripts/datasheet_plots.py``) from its own runs of the
+benches at the four corners, on the same netlists.
+
+.. image:: gain.png
+   :alt: transimpedance against frequency at the four corners
+
+.. image:: noise.png
+   :alt: input-referred current noise against frequency at the four corners
+
+.. image:: low_corner.png
+   :alt: lower -3 dB corner against the DC input current
+
+.. image:: input_range.png
+   :alt: largest input current that keeps VINT within its swing, against frequency
+
+VINT carries the input current divided by 2 pi f C_F, so the largest input that keeps VINT
+between 0.4 V and VDD - 0.4 V rises in proportion to frequency: about 8 nA peak at 1 kHz and
+800 nA at 100 kHz. Near the reset loop's crossover (200 to 400 Hz) it falls to 2 to 5 nA, because
+the loop's peaking adds to VINT there. From 100 kHz up the output limits first: the THD rows hold
+0.5 Vpp at OUT, which is 250 nA peak.
+
+@SUMMARY@
+
+Gain trim
+---------
+
+The gain at 100 kHz at every code (``trim`` in the last sign-off). Choose the code whose gain is
+nearest 1 MOhm at the temperature where you trim. Adjacent codes are 3.0 to 4.5 % apart, so the
+best code is within 2.3 % at the corner where it was chosen, and rppd's temperature coefficient
+(170 ppm/K) adds about 1.1 % over the rest of the range.
+
+@TRIM@
+
+Supply rejection
+----------------
+
+An AC source on VDD alone, from the operating point at code 4 with no DC input (``psrr``, run by
+``make plots``). VCM is VDD/2 and follows the supply by design, so OUT, taken against VSS, carries
+a third of the ripple at 1 kHz. Taken against VCM, as the next stage should take it, the output
+rejects the supply by about 29 dB. The input-referred column divides the output against VSS by the
+same run's transimpedance.
+
+@SUPPLY@
+
+Model
+-----
+
+A Verilog-A model (``model/abbintdiff.va``, ``doc/model.rst``) is fitted at each corner from block
+runs of the same netlists and compared with the transistors in the sign-off's ``model`` bench:
+
+@MODEL@
+
+Long records on the model are kept in ``doc/model_records.rst``.
+
+Not met and not run
+-------------------
+
+- The model settles 1.4 ms sooner than the transistors after a 10 nA step at ss_hot, against the
+  project's own limit of 1 ms (row ``model_recovery``, in ``signoff/pending``).
+- The vcm block's filter bypass is timed rather than state-driven, which costs settling margin
+  after supply ramps of 1 ms or more (``signoff/pending``).
+- Noise is from ``.noise`` on the operating point. ngspice's devices are silent in transient, so
+  no noise is simulated in a time-domain run.
+- The supply rejection, the electrode's DC voltage and the curves are not rows and are not run in
+  CI. They come from ``make plots`` on the date given with each.
+- A part trimmed once at 27 C and then run at -40 C and 85 C is not a simulated corner. The margin
+  for it was worked by hand (design review T2).
+- The layout covers the integrator core only. The bias, vcm and differentiator blocks are not
+  drawn, so their figures are schematic figures with estimated wire loads.

@@ -1,0 +1,91 @@
+Behavioural model
+=================
+
+``model/abbintdiff.va`` holds one Verilog-A module, ``abbintdiff_model``, with the same ports as
+the transistor subcircuit ``abbintdiff`` (IN, OUT, VCM, IREF, EN, TRIM2, TRIM1, TRIM0, VDD, VSS).
+OpenVAF compiles it (``make model`` writes ``build/model/abbintdiff.osdi``), and ngspice loads it
+with ``pre_osdi``. It is written in continuous-time constructs only, so it runs in DC, AC and
+transient analyses and its operating point holds the reset loop's steady state, as the
+transistors' does.
+
+Equations
+---------
+
+The integrator is ota_int as a single pole (DC gain ``a0_int``, unity-gain frequency
+``gbw_int``) on a nanofarad internal node whose output is clamped to the amplifier's measured
+range, driving VINT through 100 ohm. C_F (``cf``) joins IN and VINT, and ``cin`` is the amplifier's
+own input capacitance. The sensor's 5 pF and the pad are the testbench's, as for the transistors.
+
+The differentiator is C_D (``cd``) from VINT into the summing node, R_FD and C_FD (``cfd``) from
+there to OUT, the summing node's own capacitance (``csum``) and ota_diff as a second single pole
+(``a0_diff``, ``gbw_diff``) with its own clamp. R_FD is ``rfd0 + rfd_step x code``, where the code
+is read from the three pins against VDD/2.
+
+The reset loop divides VINT towards VCM through ``rtop`` and ``rbot``. The tap drives the gate node
+through ``cz`` (the proportional path) and through a transconductor of ``gm_filter`` that limits at
+``if_max`` (the integral path). The boost adds ``ib`` while VINT is outside ``frac_low`` to
+``frac_high`` of the supply, and the precharge adds ``ipre`` while the gate is more than ``vwin``
+from ``vwin_centre``. The source's gate follows the gate node through ``rg`` and ``cg``, and the
+sink's through ``rg + rshift`` and ``cg``. The devices at IN then follow the class-AB law
+
+    I(into IN) = iq (exp((V_gn - vq) / (n_source U_T) - V_IN / U_T) - exp((V_IN - V_gp + vq) / (n_sink U_T)))
+
+with V_IN, V_gn and V_gp taken from VCM. With equal slope factors and IN at VCM this is the sinh
+law 2 iq sinh((V_g - vq) / (n U_T)). The sink's slope factor comes out near 2.3 because its gate is
+driven through the follower and the diode of the level shift, and the fit gives each side its own.
+
+VCM is VDD/2 plus ``vcm_offset`` behind 20 ohm, IREF is a resistor ``riref`` to VSS, and the supply
+draws ``idd``. EN scales every current and transconductance through a smooth step at VDD/2.
+
+What the model leaves out
+-------------------------
+
+The model carries no noise, no supply rejection, no mismatch, and none of the vcm block's start-up
+filter or its timed bypass. EN is a smooth gate on every current, not the bias block's wake-up,
+and a supply ramp is not modelled beyond the currents' dependence on VDD. Use the transistor
+benches for those figures.
+
+Fitting
+-------
+
+The ``model`` bench (``model/bench.py``, a command bench of ``signoff/abbintdiff.toml``) fits the
+model at each corner from block runs on the netlist that sign-off supplies (the extracted core and
+the other blocks as schematics), writes the model card ``model_card.spice`` into its run folder,
+and then runs the transistor channel and the model with the same fixture.
+
+.. list-table::
+   :header-rows: 1
+
+   * - block run
+     - what it gives
+   * - ``passives`` (the core's capacitors and resistors as netlisted or extracted, each group alone)
+     - ``cf`` (wiring across C_F included), ``cz``, ``cg``, ``rtop``, ``rbot``, ``rg``
+   * - ``feedback`` (the differentiator with its amplifier taken out, at every code)
+     - ``rfd0``, ``rfd_step``, ``cd``, ``cfd``, ``csum``
+   * - ``amplifiers`` (both amplifiers open loop with their bias and load)
+     - ``a0_int``, ``gbw_int``, ``a0_diff``, ``gbw_diff``, ``cin``, ``idd``, ``riref``
+   * - ``swing`` (both amplifiers driven 50 mV past either side)
+     - ``vlow_int``, ``vhigh_int``, ``vlow_diff``, ``vhigh_diff``
+   * - ``reset`` (the core closed as in the channel, the electrode current ramped from +10 to -10 nA)
+     - ``iq``, ``n_source``, ``n_sink``, ``vq``, ``vwin_centre``, ``frac_low``, ``frac_high``,
+       ``vcm_offset``, and the reset bias current, from which ``ib``, ``ipre``, ``if_max``,
+       ``gm_filter`` and ``rshift`` follow by the cell's mirror ratios
+
+``vwin`` is 1.3 U_T ln 24, the comparator's trip point. The bench prints the model's and the
+transistors' 100 kHz gain and their difference (row ``model``), the model's own gain (row
+``model_gain``), their settling after a 0 to +10 nA step (row ``model_recovery``) and the main
+fitted parameters. The fit code is tested by ``tests/test_model_fit.py``.
+
+To use a fitted model in your own deck, load ``build/model/abbintdiff.osdi`` with ``pre_osdi``,
+include the ``model_card.spice`` of the corner you want (``signoff sim signoff/abbintdiff.toml
+model --corner tt --out DIR`` leaves it in ``DIR/spec/model/tt``), and place the model as
+``N1 in out vcm iref en trim2 trim1 trim0 vdd 0 abbintdiff_fit``.
+
+Agreement
+---------
+
+AGREEMENT_TABLE
+
+Long records on the model (the response from 10 Hz to 100 MHz at -10, 0 and +10 nA, and the
+recovery from DC steps at each corner) are made by ``make model-records`` and kept in
+``doc/model_records.rst``.
