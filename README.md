@@ -36,7 +36,7 @@ i_s || 5p        |                              |                               
 | VCM | output | buffered mid-rail for the counter electrode and the next stage |
 | IREF | input | 10 uA reference current, sunk by the IP |
 | EN | input | high: on; low: every branch off and IREF held low |
-| TRIM2, TRIM1, TRIM0 | input | static gain trim, R_FD = 88 kOhm + 3 kOhm x code, code 4 by default |
+| TRIM2, TRIM1, TRIM0 | input | static gain trim, R_FD = 85.6 kOhm + 3.6 kOhm x code, code 4 (100 kOhm) when the pins are open |
 | VDD, VSS | supply | 3.0 to 3.6 V |
 
 ## Reset loop and acquisition
@@ -54,6 +54,24 @@ centres the window on the gate levels of -10 and +10 nA) and switches a 400 nA s
 gate node while it is outside about n U_T ln 24 (77 to 126 mV over the corners) on either side. The
 precharge depends only on that state, so a supply ramp of any length, an enable toggle or a lost
 gate all start it, and it keeps IN within about 0.15 V of VCM while it runs.
+
+## Gain trim
+
+R_FD is split into a fixed 85.1 kOhm and segments of 3.6, 7.2 and 14.4 kOhm at the summing node,
+each shorted by a PMOS switch (its body at VCM) while its pin is low. The 3.6 kOhm step puts the
+best code within about 2 % of 1 MOhm at every corner, and code 7 still reaches 1 MOhm where rppd is
+lowest (ff_cold). Each pin carries a 100 nA pull to code 4, mirrored from ota_diff's bias, so open
+pins give the default gain and the pulls are off with EN low.
+
+## Model
+
+`model/abbintdiff.va` is a Verilog-A model of the whole channel with the IP's ports, compiled by
+OpenVAF (`make model`). The `model` bench fits it at each corner from block runs of the same
+netlists (the core's passives as extracted, the differentiator's network at every code, both
+amplifiers open loop, their output ranges, and the reset devices' class-AB law from a slow ramp of
+the electrode current) and compares it with the transistors on the 100 kHz gain and on the
+settling after a 10 nA step. `doc/model.rst` gives its equations and fit, and
+`doc/model_records.rst` the long records made on it.
 
 ## The drawn core
 
@@ -133,12 +151,14 @@ worst case, ss_hot with -10 nA:
 | total | 88.3 fA/rtHz |
 
 The crossed corners (slow and cold at 3.6 V, fast and hot at 3.0 V, typical MOS with the passives
-crossed) are recorded in `doc/crossings.rst`, where every row is met. Everything that is not met
+crossed) are recorded in `doc/crossings.rst`, where every row is met. That record was made on
+2026-12-20, before the trim law changed to 3.6 kOhm steps, and has not been rerun since; the model,
+trim and supply-rejection benches are not in it. Everything that is not met
 or not built stands in `signoff/pending`, which `make check` prints at the end.
 
 ## Using the project
 
-You need ngspice 45, Python 3, GNU make, the IHP SG13G2 kit under `$PDK_ROOT`, and the
+You need ngspice 45, OpenVAF, Python 3 with NumPy, GNU make, the IHP SG13G2 kit under `$PDK_ROOT`, and the
 `signoff` command, which is the project's sign-off and is installed on the design machines.
 Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every
 failing item stands in `signoff/pending`.
@@ -151,6 +171,10 @@ failing item stands in `signoff/pending`.
 | `make extracted` | Magic's extraction of the core and its merged netlist, `build/extracted/intcore.merged.spice` |
 | `make picture` | `doc/intcore.png` from the GDS |
 | `make crossings` | each block's short benches at the crossed corners, recorded in `doc/crossings.rst` (outside CI, about an hour) |
+| `make model` | the Verilog-A model, `build/model/abbintdiff.osdi`, with OpenVAF |
+| `make model-records` | the model's response from 10 Hz to 100 MHz and its DC-step recovery at every corner, recorded in `doc/model_records.rst` (outside CI, about 10 minutes) |
+| `make plots` | the datasheet's curves (`doc/*.png`) and its supply-rejection runs (outside CI, about 25 minutes); it installs matplotlib from PyPI into `build/venv` |
+| `make datasheet` | `doc/datasheet.rst` from `doc/datasheet.in.rst`, the reports of the last `make check` and the runs of `make plots` |
 | `make check` | the test command: the unit tests, the layout and its extraction, then `signoff run` on each configuration in `signoff/`, then the pending list |
 
 The benches are plain ngspice decks in `benches/`, and every cell is a hand-written subcircuit in
@@ -158,6 +182,9 @@ The benches are plain ngspice decks in `benches/`, and every cell is a hand-writ
 
 ## Documents
 
+- `doc/datasheet.rst`: the datasheet, with pins, operating conditions, every row of the last
+  sign-off, the curves, the trim table, the supply rejection and the model's agreement.
+- `doc/model.rst` and `doc/model_records.rst`: the model, its fit and its long records.
 - `doc/design_review.rst`: the cases found in the plan, their fixes and the runs that cover them.
 - `doc/design_failures.rst`: designs that did not work at first, with cause and fix.
 - `doc/crossings.rst`: the crossed-corner runs, written by `make crossings`.
