@@ -75,7 +75,7 @@ Pins
    * - IREF
      - input
      - current
-     - 10 uA sunk by the IP; sits near 1 V. Held low with EN low, so the reference keeps a path
+     - 10 uA sunk by the IP; sits near 1.2 V. Held low with EN low, so the reference keeps a path
    * - EN
      - input
      - static logic, VDD domain
@@ -126,12 +126,14 @@ Results
 The table is written by ``make datasheet`` from the reports of the last sign-off, ``signoff run
 signoff/abbintdiff.toml`` and ``signoff run signoff/intcore.toml`` (``make check``, @RUNDATE@).
 Each row gives its worst value and where it occurred, then the range over every run of that row.
-Rows up to ``noise_no_dc`` and ``function_tt`` to ``pm_reset`` are the specification's; the
-others are the project's own, from the design review.
+The rows from ``gain`` to ``pm_reset``, the stretch row ``noise_no_dc`` and the drawn core's
+``pm_core`` are the specification's. The rows from ``pm_integrator_nosensor`` on are the project's
+own: the design review's cases, the trim and the model.
 
 @RESULTS@
 
-The drawn core's own checks in the same run:
+The other checks of the same run, with the drawn core's DRC, LVS and extraction and the planted
+faults (two in the circuits, one in the layout), each of which must make its row or check fail:
 
 @CHECKS@
 
@@ -139,7 +141,8 @@ Curves
 ------
 
 These plots are drawn by ``make plots`` (``scripts/datasheet_plots.py``) from its own runs of the
-benches at the four corners, on the same netlists.
+benches at the four corners, on the same netlists. The last picture is the drawn core
+(``make picture``).
 
 .. image:: gain.png
    :alt: transimpedance against frequency at the four corners
@@ -153,6 +156,9 @@ benches at the four corners, on the same netlists.
 .. image:: input_range.png
    :alt: largest input current that keeps VINT within its swing, against frequency
 
+.. image:: intcore.png
+   :alt: the drawn integrator core, 446.9 x 207.8 um
+
 VINT carries the input current divided by 2 pi f C_F, so the largest input that keeps VINT
 between 0.4 V and VDD - 0.4 V rises in proportion to frequency: about 8 nA peak at 1 kHz and
 800 nA at 100 kHz. Near the reset loop's crossover (200 to 400 Hz) it falls to 2 to 5 nA, because
@@ -165,19 +171,20 @@ Gain trim
 ---------
 
 The gain at 100 kHz at every code (``trim`` in the last sign-off). Choose the code whose gain is
-nearest 1 MOhm at the temperature where you trim. Adjacent codes are 3.0 to 4.5 % apart, so the
-best code is within 2.3 % at the corner where it was chosen, and rppd's temperature coefficient
-(170 ppm/K) adds about 1.1 % over the rest of the range.
+nearest 1 MOhm at the temperature where you trim. Adjacent codes are 3.0 to 4.3 % apart, and the
+best code lands within 2.3 % of 1 MOhm at every corner (row ``trim_best``). rppd's temperature
+coefficient (170 ppm/K) adds about 1.1 % when a part trimmed at one temperature runs at either end
+of the range.
 
 @TRIM@
 
 Supply rejection
 ----------------
 
-An AC source on VDD alone, from the operating point at code 4 with no DC input (``psrr``, run by
-``make plots``). VCM is VDD/2 and follows the supply by design, so OUT, taken against VSS, carries
-a third of the ripple at 1 kHz. Taken against VCM, as the next stage should take it, the output
-rejects the supply by about 29 dB. The input-referred column divides the output against VSS by the
+An AC source on VDD alone, from the operating point at code 4 with no DC input (``psrr``, by
+``signoff sim`` at each corner as ``make plots`` runs it, 2026-12-21). VCM is VDD/2 and follows the
+supply by design, so OUT, taken against VSS, carries a quarter to a third of the ripple at 1 kHz.
+Taken against VCM, as the next stage should take it, the output rejects the supply by 27 to 31 dB. The input-referred column divides the output against VSS by the
 same run's transimpedance.
 
 @SUPPLY@

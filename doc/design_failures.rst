@@ -254,8 +254,20 @@ follower and diode carry 40 nA, so under slew it lags the source's gate by their
 adds that resistance to the sink's gate filter. The window precharge switched over 5 mV, so
 6 nA of its 400 nA pushed the gate up while the gate was still 21 mV inside the window, where the
 transistors' comparator gives nothing. Its edge is now 1 mV wide. The error at tt fell to
-0.25 ms. At ss_hot the model still settles 1.35 ms sooner (2.27 against 3.61 ms): the waveforms
+0.28 ms (clean-clone sign-off, 2026-12-21). At ss_hot the model still settles 1.39 ms sooner
+(2.22 against 3.61 ms in the same run): the waveforms
 agree to within 0.1 V for 1.9 ms, and then the transistors' third lobe crosses 0.25 V where the
 model's stays below it, because the low boost sits at its threshold in the second lobe. A lag of
 30 to 60 us on half of the loop filter's output, for the slow PMOS output mirror, was tried and
 made the ss_hot error larger, so it was not kept.
+
+Class-AB fit from a DC sweep
+----------------------------
+
+The reset block run first swept the electrode current from 0 to +10 nA and from 0 to -10 nA with
+``dc``. At ff_cold the second sweep failed every Newton method, even in 0.5 nA steps, and each
+point fell back to the 12 ms transient operating point, so the run took over 4 minutes and still
+timed out (the model bench at ff_cold, 2026-12-21). The block run is now one transient: the
+current ramps to +10 nA, holds, and falls slowly to -10 nA over 8 ms, and the fit takes the reset
+current as the sensor current less the current into C_F at 21 points of the falling ramp. Its
+first point is the operating point, so it needs one fallback at most.

@@ -84,7 +84,52 @@ model --corner tt --out DIR`` leaves it in ``DIR/spec/model/tt``), and place the
 Agreement
 ---------
 
-AGREEMENT_TABLE
+The ``model`` bench in the clean-clone sign-off of 2026-12-21 (``make check``, the extracted core
+and the other blocks as schematics) gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - model gain (MOhm)
+     - transistors (MOhm)
+     - difference (dB)
+     - model settling (ms)
+     - transistors (ms)
+     - difference (ms)
+   * - tt
+     - 0.9934
+     - 0.9922
+     - 0.011
+     - 2.26
+     - 2.54
+     - 0.28
+   * - ss_hot
+     - 1.1047
+     - 1.1041
+     - 0.005
+     - 2.22
+     - 3.61
+     - 1.39
+   * - ss_cold
+     - 1.0823
+     - 1.0812
+     - 0.009
+     - 1.27
+     - 1.13
+     - 0.14
+   * - ff_cold
+     - 0.8860
+     - 0.8842
+     - 0.017
+     - 1.45
+     - 1.55
+     - 0.10
+
+The gain row ``model`` (at most 0.5 dB) is met at every corner. The settling row
+``model_recovery`` (at most 1 ms, the project's own) is met except at ss_hot, where it stands in
+``signoff/pending``. ``doc/design_failures.rst`` (model recovery from a 10 nA step) describes the
+three changes that brought the tt error from 0.64 to 0.28 ms and why ss_hot is still off.
 
 Long records on the model (the response from 10 Hz to 100 MHz at -10, 0 and +10 nA, and the
 recovery from DC steps at each corner) are made by ``make model-records`` and kept in

@@ -54,14 +54,20 @@ def table(path, columns):
     return data
 
 
-def amplifier(frequency, magnitude):
-    """DC gain and unity-gain frequency of an open-loop sweep (gain falling through 1)."""
+def sweep(frequency, magnitude, what):
+    """A frequency sweep as arrays: rising frequencies, positive magnitudes, three points or more."""
     frequency = numpy.asarray(frequency, float)
     magnitude = numpy.asarray(magnitude, float)
     if len(frequency) < 3 or len(frequency) != len(magnitude):
-        raise FitError("open-loop sweep too short")
+        raise FitError(f"{what} too short")
     if numpy.any(numpy.diff(frequency) <= 0) or numpy.any(magnitude <= 0):
-        raise FitError("open-loop sweep is not a rising frequency with positive gains")
+        raise FitError(f"{what} is not a rising frequency with positive gains")
+    return frequency, magnitude
+
+
+def amplifier(frequency, magnitude):
+    """DC gain and unity-gain frequency of an open-loop sweep (gain falling through 1)."""
+    frequency, magnitude = sweep(frequency, magnitude, "open-loop sweep")
     if magnitude[0] <= 1:
         raise FitError("open-loop gain is below 1 at the first frequency")
     below = numpy.nonzero(magnitude < 1)[0]
@@ -175,12 +181,7 @@ def gain_error_db(model, transistors):
 
 def band_edges(frequency, magnitude, centre=1e5):
     """Gain at `centre` and the -3 dB frequencies either side of it, interpolated on log scales."""
-    frequency = numpy.asarray(frequency, float)
-    magnitude = numpy.asarray(magnitude, float)
-    if len(frequency) < 3 or len(frequency) != len(magnitude):
-        raise FitError("response too short")
-    if numpy.any(numpy.diff(frequency) <= 0) or numpy.any(magnitude <= 0):
-        raise FitError("response is not a rising frequency with positive gains")
+    frequency, magnitude = sweep(frequency, magnitude, "response")
     if not frequency[0] < centre < frequency[-1]:
         raise FitError("the centre frequency lies outside the response")
     logs = numpy.log(frequency)

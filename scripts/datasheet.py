@@ -13,6 +13,7 @@ OUTPUT = os.path.join(ROOT, "doc", "datasheet.rst")
 CONFIGS = ["abbintdiff", "intcore"]
 CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold"]
 VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
+STRETCH = re.compile(r"^stretch row (\w+), (met|missed)[^:]*: (.*)$")
 
 # what each row simulates
 VIEWS = {
@@ -95,7 +96,14 @@ def results():
             status = {"pass": "met", "fail": "not met"}.get(item["status"], item["status"])
             if item.get("pending"):
                 status += " (pending: " + item["pending"] + ")"
+            if name == "corners":
+                about[name] = "the corners that the configuration ran"
             rows.append([f"``{name}``", about.get(name, ""), item["text"], VIEWS.get(name, CHANNEL), status])
+        for note in spec.get("notes", []):
+            match = STRETCH.match(note)
+            if match:
+                rows.append([f"``{match[1]}``", about.get(match[1], ""), match[3], VIEWS.get(match[1], CHANNEL),
+                             f"stretch, {match[2]}"])
     return table(["row", "figure", "result", "simulated", "status"], rows)
 
 
@@ -104,7 +112,7 @@ def checks():
     for config in CONFIGS:
         data = report(config)
         for name, check in data.get("checks", {}).items():
-            if name == "spec":
+            if name == "spec" or check.get("status") == "n/a":
                 continue
             rows.append([f"{config}", name, check.get("status", ""),
                          "; ".join(item.get("text", "") for item in check.get("items", []))[:300]])
