@@ -167,6 +167,9 @@ the loop's peaking adds to VINT there. From 100 kHz up the output limits first: 
 
 @SUMMARY@
 
+The summary names the commit that its runs started from, with the cells and benches that were
+committed next as 37e7cb9; its gains at 100 kHz equal the sign-off's ``gain`` row at every corner.
+
 Gain trim
 ---------
 
