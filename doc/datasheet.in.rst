@@ -20,7 +20,7 @@ near 1.8 MHz.
 The reset loop senses VINT through a 1/41 rppd attenuator and integrates the tap's error in a
 40 nA gm-C filter, with a 20 pF capacitor from the tap as the proportional path. The gate node
 drives a source follower and a PMOS diode, which set the quiescent current of two sub-threshold
-devices at IN translinearly to about 3.5 nA: an NMOS from VDD that sources current into IN and a
+devices at IN translinearly to 3.4 to 3.7 nA (the model bench's fit, 2026-12-21): an NMOS from VDD that sources current into IN and a
 PMOS to VSS that sinks it. Both gates have their own 1 MOhm and 10 pF filter. The lower -3 dB
 corner is the loop's crossover, which grows with the DC current through the class-AB law and stays
 below 2 kHz at +-10 nA.

@@ -31,8 +31,9 @@ sink's through ``rg + rshift`` and ``cg``. The devices at IN then follow the cla
     I(into IN) = iq (exp((V_gn - vq) / (n_source U_T) - V_IN / U_T) - exp((V_IN - V_gp + vq) / (n_sink U_T)))
 
 with V_IN, V_gn and V_gp taken from VCM. With equal slope factors and IN at VCM this is the sinh
-law 2 iq sinh((V_g - vq) / (n U_T)). The sink's slope factor comes out near 2.3 because its gate is
-driven through the follower and the diode of the level shift, and the fit gives each side its own.
+law 2 iq sinh((V_g - vq) / (n U_T)). The sink's slope factor comes out at 2.3 to 2.5 (the model
+bench at the four corners, 2026-12-21) because its gate is driven through the follower and the
+diode of the level shift, and the fit gives each side its own.
 
 VCM is VDD/2 plus ``vcm_offset`` behind 20 ohm, IREF is a resistor ``riref`` to VSS, and the supply
 draws ``idd``. EN scales every current and transconductance through a smooth step at VDD/2.

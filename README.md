@@ -59,7 +59,8 @@ gate all start it, and it keeps IN within about 0.15 V of VCM while it runs.
 
 R_FD is split into a fixed 85.1 kOhm and segments of 3.6, 7.2 and 14.4 kOhm at the summing node,
 each shorted by a PMOS switch (its body at VCM) while its pin is low. The 3.6 kOhm step puts the
-best code within about 2 % of 1 MOhm at every corner, and code 7 still reaches 1 MOhm where rppd is
+best code within 2.3 % of 1 MOhm at every corner (row trim_best, 0.977 to 1.004 MOhm in the
+clean-clone sign-off of 2026-12-21), and code 7 still reaches 0.977 MOhm where rppd is
 lowest (ff_cold). Each pin carries a 100 nA pull to code 4, mirrored from ota_diff's bias, so open
 pins give the default gain and the pulls are off with EN low.
 
