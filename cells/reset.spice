@@ -58,13 +58,13 @@ xwhp1 whd whd VDD VDD sg13_hv_pmos w=1u l=4u
 xwhp2 who whd VDD VDD sg13_hv_pmos w=1u l=4u
 
 * gate precharge, 400 nA towards the window
-xpup pud IBIAS VDD VDD sg13_hv_pmos w=1u l=10u m=20
+xpup pud bhd VDD VDD sg13_hv_pmos w=2u l=4u m=20
 xpus gaten wlo pud VDD sg13_hv_pmos w=1u l=10u           ; on while the gate is below the window, long for the DC solution
 xhin whon who VDD VDD sg13_hv_pmos w=1u l=1u             ; inverts the high-side output
 xhinn whon who hsink VSS sg13_hv_nmos w=1u l=1u
 xhins hsink nbias VSS VSS sg13_hv_nmos w=1u l=10u        ; starves the inverter while the bias is off
 xpds gaten whon pdd VSS sg13_hv_nmos w=1u l=10u          ; on while the gate is above the window
-xpdn pdd nbias VSS VSS sg13_hv_nmos w=1u l=10u m=20
+xpdn pdd bld VSS VSS sg13_hv_nmos w=2u l=4u m=20
 
 * class-AB level shift, Iq = 40 nA / 13
 xmf VDD gaten shift VSS sg13_hv_nmos w=52u l=1u    ; follower, 13 times xmn
@@ -72,9 +72,9 @@ xmpd gatep gatep shift shift sg13_hv_pmos w=13u l=4u ; diode, 13 times xmp
 
 * gate filters, 16 kHz
 xrgn gaten gn VSS rppd w=0.5u l=1920u b=0       ; 1 M
-xcgn gn VSS cap_cmim w=81u l=81u                 ; 10 p
+xcgn gn VCM cap_cmim w=81u l=81u                 ; 10 p
 xrgp gatep gp VSS rppd w=0.5u l=1920u b=0
-xcgp gp VSS cap_cmim w=81u l=81u
+xcgp gp VCM cap_cmim w=81u l=81u
 
 * reset devices at the electrode, sources at IN
 xmn VDD gn IN VSS sg13_hv_nmos w=4u l=1u         ; sources current into IN
