@@ -5,14 +5,18 @@ CORNER ?= tt
 PYTHON_EXE ?= python3
 LAYOUT := layout/intcore.py layout/ota_int.py layout/reset.py layout/draw.py
 
-.PHONY: function sim check unit netlists layout extracted picture crossings model model-records plots datasheet pending clean
+.DEFAULT_GOAL := function
+.PHONY: inputs function sim check unit netlists layout extracted picture crossings model model-records plots datasheet pending clean
+
+# everything a simulation reads
+inputs: model netlists layout extracted
 
 # function bench at one corner
-function:
+function: inputs
 	signoff sim signoff/abbintdiff.toml function --corner $(CORNER)
 
 # any bench at one corner: make sim BENCH=ac CORNER=ff_cold
-sim:
+sim: inputs
 	signoff sim signoff/abbintdiff.toml $(BENCH) --corner $(CORNER)
 
 # the Verilog-A model, compiled by OpenVAF
@@ -24,7 +28,7 @@ build/model/abbintdiff.osdi: model/abbintdiff.va
 
 # the model's response and DC-step recovery at every corner, recorded in doc/model_records.rst
 # (outside CI, about 10 minutes)
-model-records: model netlists layout extracted
+model-records: inputs
 	python3 model/records.py
 
 # matplotlib for the datasheet curves, from PyPI into a virtual environment of its own
@@ -36,7 +40,7 @@ $(VENV)/.matplotlib:
 	@touch $@
 
 # datasheet curves and figures at every corner, and the supply rejection (outside CI, about 25 minutes)
-plots: $(VENV)/.matplotlib netlists layout extracted
+plots: $(VENV)/.matplotlib inputs
 	$(VENV)/bin/python scripts/datasheet_plots.py
 	@for corner in tt ss_hot ss_cold ff_cold; do \
 	  signoff sim signoff/abbintdiff.toml psrr --corner $$corner --out build/datasheet/psrr_$$corner || exit $$?; \
@@ -73,7 +77,7 @@ picture: layout
 	$(PYTHON_EXE) layout/picture.py build/gds/intcore.gds doc/intcore.png
 
 # each block's short benches at the crossed corners, recorded in doc/crossings.rst
-crossings: netlists layout extracted
+crossings: inputs
 	python3 crossings/run.py
 
 # unit tests of the measurement scripts
@@ -85,7 +89,7 @@ unit:
 	python3 tests/test_datasheet_plots.py
 
 # whole sign-off of every configuration, then the open rows
-check: unit model netlists layout extracted
+check: unit inputs
 	@for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  signoff run $$config || exit $$?; \

@@ -9,7 +9,7 @@ import sys
 
 CONFIG = "crossings/crossings.toml"
 CORNERS = ["ss_cold_hv", "ff_hot_lv", "tt_rlow_chigh", "tt_rhigh_clow"]
-BENCHES = ["ac", "noise", "thd", "dcsweep", "loops", "servo", "enable", "function", "trim", "model"]
+BENCHES = ["ac", "noise", "thd", "dcsweep", "loops", "servo", "enable", "function", "settle", "psrr", "trim", "model"]
 ROW = re.compile(r"^row (\S+), (met|missed|not measured)(?: on the ([^:]+))?: (.*)$")
 LOGS = os.path.join("build", "crossings")
 RECORD = os.path.join("doc", "crossings.rst")

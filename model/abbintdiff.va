@@ -67,11 +67,16 @@ module abbintdiff_model(IN, OUT, VCM, IREF, EN, TRIM2, TRIM1, TRIM0, VDD, VSS);
     parameter real n_sink = 2.0 from (0:inf);
     parameter real vq = 0.8;
 
-    // acquisition: boost outside its VINT window, precharge outside the gate window
-    parameter real ib = 10.0e-9 from [0:inf);
+    // acquisition: each boost outside its side of VINT's window, and the precharge towards the gate
+    // window only in the direction of the boost that is on
+    parameter real ib_low = 10.0e-9 from [0:inf);
+    parameter real ib_high = 10.0e-9 from [0:inf);
     parameter real frac_low = 0.2 from (0:1);
     parameter real frac_high = 0.8 from (0:1);
-    parameter real ipre = 400.0e-9 from [0:inf);
+    parameter real width_low = 0.035 from (0:inf);
+    parameter real width_high = 0.035 from (0:inf);
+    parameter real ipre_up = 400.0e-9 from [0:inf);
+    parameter real ipre_down = 400.0e-9 from [0:inf);
     parameter real vwin_centre = 0.9;
     parameter real vwin = 0.1 from (0:inf);
     parameter real vwin_edge = 1.0e-3 from (0:inf);
@@ -82,7 +87,7 @@ module abbintdiff_model(IN, OUT, VCM, IREF, EN, TRIM2, TRIM1, TRIM0, VDD, VSS);
     parameter real riref = 80.0e3 from (0:inf);
     parameter real idd = 0.9e-3 from [0:inf);
 
-    real cx, gm1, gm2, en, vsupply, ut, code, rfd, u;
+    real cx, gm1, gm2, en, vsupply, ut, code, rfd, u, high, low;
 
     analog begin
         // internal amplifier nodes work at nanofarads, so that the output clamps draw little
@@ -118,20 +123,22 @@ module abbintdiff_model(IN, OUT, VCM, IREF, EN, TRIM2, TRIM1, TRIM0, VDD, VSS);
         I(gate, VCM) <+ -en * if_max * tanh(gm_filter * V(tap, VCM) / if_max);
 
         // boost while VINT is outside frac_low to frac_high of the supply
-        I(gate, VSS) <+ -en * ib * step(V(vint, VSS) - frac_high * vsupply, 1.3 * ut);
-        I(gate, VSS) <+ en * ib * step(frac_low * vsupply - V(vint, VSS), 1.3 * ut);
+        high = step(V(vint, VSS) - frac_high * vsupply, width_high);
+        low = step(frac_low * vsupply - V(vint, VSS), width_low);
+        I(gate, VSS) <+ -en * ib_high * high;
+        I(gate, VSS) <+ en * ib_low * low;
 
-        // precharge while the gate is outside its window around the replica
+        // precharge while the gate is outside its window around the replica, with its boost
         u = V(gate, VCM) - vwin_centre;
-        I(gate, VSS) <+ -en * ipre * step(-vwin - u, vwin_edge);
-        I(gate, VSS) <+ en * ipre * step(u - vwin, vwin_edge);
+        I(gate, VSS) <+ -en * ipre_up * high * step(-vwin - u, vwin_edge);
+        I(gate, VSS) <+ en * ipre_down * low * step(u - vwin, vwin_edge);
 
         // gate filters: the source's loads the gate node, the sink's hangs behind the level shift,
         // whose follower and diode add their 1/gm at the shift current
         I(gate, gn) <+ V(gate, gn) / rg;
-        I(gn, VSS) <+ cg * ddt(V(gn, VSS));
+        I(gn, VCM) <+ cg * ddt(V(gn, VCM));
         I(gp, VSS) <+ V(gp, gate) / (rg + rshift);
-        I(gp, VSS) <+ cg * ddt(V(gp, VSS));
+        I(gp, VCM) <+ cg * ddt(V(gp, VCM));
 
         // reset devices with their sources at IN: NMOS sources, PMOS (bulk at IN) sinks
         I(VDD, IN) <+ en * iq * limexp((V(gn, VCM) - vq) / (n_source * ut) - V(IN, VCM) / ut);

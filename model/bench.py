@@ -71,7 +71,7 @@ def passive_deck(devices):
     groups = {
         "cf": ("IN", "VINT", ["cap_cmim", "C"]),
         "cz": ("xreset_tap", "xreset_gaten", ["cap_cmim", "C"]),
-        "cg": ("xreset_gn", "VSS", ["cap_cmim"]),
+        "cg": ("xreset_gn", "VCM", ["cap_cmim"]),
         "rtop": ("SENSE", "xreset_tap", ["rppd"]),
         "rbot": ("xreset_tap", "VCM", ["rppd"]),
         "rg": ("xreset_gaten", "xreset_gn", ["rppd"]),
@@ -186,6 +186,15 @@ def main():
     currents, gates = fit.ramp_points(ramp[:, 0], ramp[:, 1], ramp[:, 2], passives["cf_f"], RAMP)
     iq, slope_source, slope_sink, v0 = fit.class_ab_law(currents, gates)
     unit = reset["reset_bias_a"] / 50
+
+    # boosts and precharge against VINT, the gate held at the replica and 0.3 V either side
+    simulate(run, "boost", deck("boost", GATE=prefix + "gaten", REPLICA=prefix + "qrep"), header, cells)
+    centred = fit.table(os.path.join(run, "boost_0.txt"), 2)
+    below = fit.table(os.path.join(run, "boost_-0.3.txt"), 2)
+    above = fit.table(os.path.join(run, "boost_0.3.txt"), 2)
+    low, high = fit.boost(centred[:, 0], centred[:, 1], vdd)
+    precharge_up = fit.precharge(centred[:, 0], centred[:, 1], below[:, 1], vdd, upward=True)
+    precharge_down = fit.precharge(centred[:, 0], centred[:, 1], above[:, 1], vdd, upward=False)
     if_max = 2 * unit / 25
 
     card = {
@@ -199,8 +208,9 @@ def main():
         "rg": passives["rg_ohm"], "cg": passives["cg_f"],
         "rshift": 2 * N_COMPARATOR * ut / (2 * unit),
         "iq": iq, "n_source": slope_source / ut, "n_sink": slope_sink / ut, "vq": v0,
-        "ib": unit / 2, "frac_low": reset["boost_low"], "frac_high": reset["boost_high"],
-        "ipre": 20 * unit, "vwin_centre": reset["window_centre_v"],
+        "ib_low": low[0], "frac_low": low[1], "width_low": low[2],
+        "ib_high": high[0], "frac_high": high[1], "width_high": high[2],
+        "ipre_up": precharge_up, "ipre_down": precharge_down, "vwin_centre": reset["window_centre_v"],
         "vwin": N_COMPARATOR * ut * math.log(24),
         "vcm_offset": reset["vcm_offset_v"], "riref": amplifiers["iref_ohm"], "idd": amplifiers["supply_a"],
     }
@@ -247,6 +257,12 @@ def main():
         "iq_na": iq * 1e9,
         "n_source": card["n_source"],
         "n_sink": card["n_sink"],
+        "boost_low_na": low[0] * 1e9,
+        "boost_high_na": high[0] * 1e9,
+        "boost_low_fraction": low[1],
+        "boost_high_fraction": high[1],
+        "precharge_up_na": precharge_up * 1e9,
+        "precharge_down_na": precharge_down * 1e9,
     }
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

@@ -221,3 +221,82 @@ def ramp_points(time, vint, gate, cf, ramp, count=21):
     sensor = current_start + (points - start) * (current_stop - current_start) / (stop - start)
     feedback = cf * numpy.interp(points, time, slope)
     return -(sensor + feedback), numpy.interp(points, time, gate)
+
+
+def plateau(volts, currents, supply, low, high):
+    """Median current between two fractions of the supply."""
+    inside = (volts >= low * supply) & (volts <= high * supply)
+    if numpy.count_nonzero(inside) < 3:
+        raise FitError(f"the sweep holds too few points between {low} and {high} of the supply")
+    return float(numpy.median(currents[inside]))
+
+
+def boost_side(volts, pull, supply):
+    """Current, threshold (fraction of the supply) and transition width of one boost.
+
+    pull: the boost's own current, rising from zero inside the window to its full value at the rail
+    that `volts` approaches last. The width is that of the logistic step of the model, whose slope at
+    the threshold is current / (4 width)."""
+    full = float(numpy.median(pull[-max(3, len(pull) // 20):]))
+    if full <= 0:
+        raise FitError("the boost drives no current at the rail")
+    if numpy.max(numpy.abs(pull[:3])) > 0.1 * full:
+        raise FitError("the boost is not off inside the window")
+    half = numpy.nonzero(pull >= full / 2)[0]
+    if not len(half) or half[0] == 0:
+        raise FitError("the boost does not cross half its current")
+    upper = half[0]
+    lower = upper - 1
+    fraction = (full / 2 - pull[lower]) / (pull[upper] - pull[lower])
+    threshold = volts[lower] + fraction * (volts[upper] - volts[lower])
+    slope = abs((pull[upper] - pull[lower]) / (volts[upper] - volts[lower]))
+    width = full / (4 * slope)
+    if not 1e-3 < width < 0.3:
+        raise FitError(f"boost width of {width * 1e3:.1f} mV is outside 1 to 300 mV")
+    return full, float(threshold / supply), float(width)
+
+
+def boost(volts, currents, supply):
+    """Both boosts from a sweep of VINT against the current they drive into the gate node.
+
+    currents: into the gate node, with the loop filter's saturated output on either side of VCM
+    taken out as two plateaus. Returns ((current, fraction, width) of the low boost, the same of the
+    high boost); the low boost pulls the gate down, the high boost pushes it up."""
+    volts = numpy.asarray(volts, float)
+    currents = numpy.asarray(currents, float)
+    if len(volts) < 20 or len(volts) != len(currents):
+        raise FitError("the boost sweep is too short")
+    if numpy.any(numpy.diff(volts) <= 0):
+        raise FitError("the boost sweep does not rise")
+    below = plateau(volts, currents, supply, 0.3, 0.45)
+    above = plateau(volts, currents, supply, 0.55, 0.7)
+    low_side = volts < 0.45 * supply
+    high_side = volts > 0.55 * supply
+    low = boost_side(-volts[low_side][::-1], -(currents[low_side][::-1] - below), supply)
+    high = boost_side(volts[high_side], currents[high_side] - above, supply)
+    low = (low[0], -low[1], low[2])
+    if not 0.05 < low[1] < 0.45 or not 0.55 < high[1] < 0.95:
+        raise FitError("a boost threshold lies outside its side of the supply")
+    return low, high
+
+
+def precharge(volts, centred, beside, supply, upward):
+    """Precharge current: the gate held outside its window against the gate held at its centre.
+
+    It must flow only where the boost of the same direction is on (VINT at the rail that boost
+    watches), and be nil inside VINT's window."""
+    volts = numpy.asarray(volts, float)
+    extra = numpy.asarray(beside, float) - numpy.asarray(centred, float)
+    if not len(volts) == len(extra) >= 20:
+        raise FitError("the precharge sweeps are too short or unequal")
+    sign = 1.0 if upward else -1.0
+    rail = volts >= 0.95 * supply if upward else volts <= 0.05 * supply
+    middle = (volts >= 0.3 * supply) & (volts <= 0.7 * supply)
+    if not numpy.any(rail) or not numpy.any(middle):
+        raise FitError("the precharge sweep does not reach the rail")
+    current = sign * float(numpy.median(extra[rail]))
+    if current <= 0:
+        raise FitError("the precharge drives no current towards the window")
+    if numpy.max(numpy.abs(extra[middle])) > 0.1 * current:
+        raise FitError("the precharge flows while VINT is inside its window")
+    return current

@@ -170,6 +170,69 @@ class Settling(unittest.TestCase):
             fit.gain_error_db(-1.0, 1.0)
 
 
+def logistic(x, width):
+    return 0.5 * (1 + numpy.tanh(0.5 * x / width))
+
+
+class BoostSweep:
+    supply = 3.0
+    volts = numpy.linspace(0, 3.0, 301)
+
+    def sweep(self, low, high, leak=0.3e-9):
+        filter_current = leak * numpy.tanh((self.volts - 1.5) / 0.3)
+        return (filter_current + high * logistic(self.volts - 2.4, 0.04)
+                - low * logistic(0.6 - self.volts, 0.05))
+
+
+class Boost(BoostSweep, unittest.TestCase):
+    def test_known_boosts(self):
+        low, high = fit.boost(self.volts, self.sweep(10e-9, 12e-9), self.supply)
+        self.assertAlmostEqual(low[0], 10e-9, delta=0.2e-9)
+        self.assertAlmostEqual(high[0], 12e-9, delta=0.2e-9)
+        self.assertAlmostEqual(low[1], 0.2, delta=0.003)
+        self.assertAlmostEqual(high[1], 0.8, delta=0.003)
+        self.assertAlmostEqual(low[2], 0.05, delta=0.005)
+        self.assertAlmostEqual(high[2], 0.04, delta=0.004)
+
+    def test_unequal_boosts_keep_their_side(self):
+        for small, large in ((5e-9, 15e-9), (15e-9, 5e-9)):
+            low, high = fit.boost(self.volts, self.sweep(small, large), self.supply)
+            self.assertAlmostEqual(low[0], small, delta=0.3e-9)
+            self.assertAlmostEqual(high[0], large, delta=0.3e-9)
+
+    def test_swapped_sign_fails(self):
+        with self.assertRaises(fit.FitError):
+            fit.boost(self.volts, -self.sweep(10e-9, 12e-9), self.supply)
+
+    def test_short_or_falling_sweep_fails(self):
+        with self.assertRaises(fit.FitError):
+            fit.boost(self.volts[:10], self.sweep(10e-9, 12e-9)[:10], self.supply)
+        with self.assertRaises(fit.FitError):
+            fit.boost(self.volts[::-1], self.sweep(10e-9, 12e-9)[::-1], self.supply)
+
+
+class Precharge(BoostSweep, unittest.TestCase):
+    def test_known_precharge_both_directions(self):
+        centred = self.sweep(10e-9, 12e-9)
+        up = centred + 400e-9 * logistic(self.volts - 2.4, 0.04)
+        down = centred - 250e-9 * logistic(0.6 - self.volts, 0.05)
+        self.assertAlmostEqual(fit.precharge(self.volts, centred, up, self.supply, upward=True),
+                               400e-9, delta=4e-9)
+        self.assertAlmostEqual(fit.precharge(self.volts, centred, down, self.supply, upward=False),
+                               250e-9, delta=3e-9)
+
+    def test_wrong_direction_fails(self):
+        centred = self.sweep(10e-9, 12e-9)
+        down = centred - 400e-9 * logistic(self.volts - 2.4, 0.04)
+        with self.assertRaises(fit.FitError):
+            fit.precharge(self.volts, centred, down, self.supply, upward=True)
+
+    def test_flowing_inside_the_window_fails(self):
+        centred = self.sweep(10e-9, 12e-9)
+        with self.assertRaises(fit.FitError):
+            fit.precharge(self.volts, centred, centred + 400e-9, self.supply, upward=True)
+
+
 class BandEdges(unittest.TestCase):
     frequency = numpy.logspace(1, 8, 141)
 
@@ -200,7 +263,7 @@ class Netlist(unittest.TestCase):
         for name in ("model_core_hierarchical.spice", "model_core_flat.spice"):
             devices = netlist.flatten(read(name), "intcore")
             self.assertEqual(len(netlist.between(devices, "SENSE", "xreset_tap", "rppd")), 1, name)
-            self.assertEqual(len(netlist.between(devices, "xreset_gn", "VSS", "cap_cmim")), 1, name)
+            self.assertEqual(len(netlist.between(devices, "xreset_gn", "VCM", "cap_cmim")), 1, name)
             self.assertEqual(len(netlist.between(devices, "IN", "VINT", "cap_cmim")), 1, name)
 
     def test_both_orders_and_wiring_capacitance(self):

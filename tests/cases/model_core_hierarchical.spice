@@ -4,7 +4,7 @@ xrtop VINT tap VSS rppd w=0.5u l=1876u b=0
 xrbot tap VCM VSS rppd w=0.5u l=46u b=0
 xcz tap gaten cap_cmim w=115u l=115u
 xrgn gaten gn VSS rppd w=0.5u l=1920u b=0
-xcgn gn VSS cap_cmim w=81u l=81u
+xcgn gn VCM cap_cmim w=81u l=81u
 .ends
 .subckt ota_int INP INN OUT IBIAS VDD VSS
 XCC NZ OUT cap_cmim w=41.58u l=41.58u

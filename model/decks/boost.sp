@@ -1,0 +1,30 @@
+* boost: gate-node current against VINT with the gate held at and beside the replica
+vdd vdd 0 {vdd}
+iref vdd iref_pin 10u
+rref vdd iref_pin 10Meg
+ren vdd en 1k
+.csparam supply={vdd}
+
+* bias, mid-rail and the core, the reset block's VINT input driven on its own
+xbias iref_pin en ib_int ib_diff ib_vcm ib_rst vdd 0 bias
+xvcm ib_vcm vcm vcm vcmf vrefl vrefh rep rep vdd 0 vcm
+xcore in vint vint sense vcm vcmf vrefl vrefh ib_int ib_rst vdd 0 intcore
+vsense sense 0 {vdd/2}
+csen in vcm 5p
+
+* the gate node held against the replica; its current is what the loop filter and acquisition drive
+vhold $GATE $REPLICA dc 0
+
+.control
+set num_threads=1
+set wr_singlescale
+let step = supply/200
+
+* sweep VINT with the gate at the replica, then 0.3 V below and above it
+foreach offset 0 -0.3 0.3
+  alter vhold dc=$offset
+  dc vsense 0 $&supply $&step
+  wrdata boost_{$offset}.txt i(vhold)
+end
+
+.endc
