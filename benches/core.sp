@@ -10,8 +10,8 @@ isen vcm in dc 0
 
 * core under test with its amplifier output opened, bias and differentiator around it
 xbias iref_pin en ib_int ib_diff ib_vcm ib_rst vdd 0 bias
-xvcm ib_vcm vcm vcm vcmf vrefl vrefh rep rep vdd 0 vcm
-xcore in vint drive vint vcm vcmf vrefl vrefh ib_int ib_rst vdd 0 intcore
+xvcm ib_vcm vcm vcm vrefl vrefh rep rep vdd 0 vcm
+xcore in vint drive vint vcm vcm vrefl vrefh ib_int ib_rst vdd 0 intcore
 xdiff vint out out vcm trim2 trim1 trim0 ib_diff vdd 0 differentiator
 vprobe drive vint dc 0 ac 0
 iprobe 0 drive dc 0 ac 0

@@ -8,8 +8,8 @@ isen vcm in dc 0
 
 * channel as in abbintdiff, each loop opened by a probe
 xbias iref_pin en ib_int ib_diff ib_vcm ib_rst vdd 0 bias
-xvcm ib_vcm vcm vcm_drive vcmf vrefl vrefh servo_drive servo_sense vdd 0 vcm
-xcore in vint integrator_drive vint vcm vcmf vrefl vrefh ib_int ib_rst vdd 0 intcore
+xvcm ib_vcm vcm vcm_drive vrefl vrefh servo_drive servo_sense vdd 0 vcm
+xcore in vint integrator_drive vint vcm vcm vrefl vrefh ib_int ib_rst vdd 0 intcore
 xdiff vint out differentiator_drive vcm trim2 trim1 trim0 ib_diff vdd 0 differentiator
 vprobe_vcm vcm_drive vcm dc 0 ac 0
 iprobe_vcm 0 vcm_drive dc 0 ac 0

@@ -10,6 +10,8 @@ isen vcm in dc {idc} ac 0
 .control
 set num_threads=1
 op
+let vcm_offset_mv = 1e3*(v(vcm)-v(vdd)/2)
+set offset_figure = "vcm_offset_mv = $&vcm_offset_mv"
 
 * drive the supply alone
 ac dec 10 1k 100k
@@ -19,22 +21,21 @@ meas ac supply_100k find supply at=100k
 set supply_low = $&supply_1k
 set supply_high = $&supply_100k
 
-* the same against VCM, which the next stage references, and VCM and VCMF themselves
+* the same against VCM, which the next stage references, and VCM itself
 let differential = mag(v(out)-v(vcm))/mag(v(vdd))
 let mid = mag(v(vcm))/mag(v(vdd))
-let filtered = mag(v(xdut.vcmf))/mag(v(vdd))
 meas ac differential_1k find differential at=1k
 meas ac differential_100k find differential at=100k
 meas ac vcm_1k find mid at=1k
-meas ac vcmf_1k find filtered at=1k
+meas ac vcm_100k find mid at=100k
 let psrr_vcm_1k_db = 20*log10(differential_1k)
 let psrr_vcm_100k_db = 20*log10(differential_100k)
 let vcm_1k_db = 20*log10(vcm_1k)
-let vcmf_1k_db = 20*log10(vcmf_1k)
+let vcm_100k_db = 20*log10(vcm_100k)
 set vcm_figures = "psrr_vcm_1k_db = $&psrr_vcm_1k_db"
 set vcm_figures_high = "psrr_vcm_100k_db = $&psrr_vcm_100k_db"
 set mid_figure = "vcm_1k_db = $&vcm_1k_db"
-set filtered_figure = "vcmf_1k_db = $&vcmf_1k_db"
+set mid_figure_high = "vcm_100k_db = $&vcm_100k_db"
 
 * drive the sensor alone for the transimpedance
 alter vdd acmag=0
@@ -56,6 +57,7 @@ echo "psrr_100k_na_per_v = $&psrr_100k_na_per_v"
 echo "$vcm_figures"
 echo "$vcm_figures_high"
 echo "$mid_figure"
-echo "$filtered_figure"
+echo "$mid_figure_high"
+echo "$offset_figure"
 .endc
 .end

@@ -9,8 +9,8 @@ isen vcm in dc {idc}
 
 * channel as in abbintdiff, reset input opened by a probe
 xbias iref_pin en ib_int ib_diff ib_vcm ib_rst vdd 0 bias
-xvcm ib_vcm vcm vcm vcmf vrefl vrefh rep rep vdd 0 vcm
-xcore in vint vint sense vcm vcmf vrefl vrefh ib_int ib_rst vdd 0 intcore
+xvcm ib_vcm vcm vcm vrefl vrefh rep rep vdd 0 vcm
+xcore in vint vint sense vcm vcm vrefl vrefh ib_int ib_rst vdd 0 intcore
 xdiff vint out out vcm trim2 trim1 trim0 ib_diff vdd 0 differentiator
 vprobe vint sense dc 0 ac 0
 iprobe 0 vint dc 0 ac 0

@@ -3,7 +3,7 @@
 
 * bias and mid-rail
 xbias IREF EN ib_int ib_diff ib_vcm ib_rst VDD VSS bias
-xvcm ib_vcm VCM VCM vcmf vrefl vrefh rep rep VDD VSS vcm
+xvcm ib_vcm VCM VCM vrefl vrefh rep rep VDD VSS vcm
 
 * integrator and reset, loop pins joined
 xcore IN vint vint vint VCM VCM vrefl vrefh ib_int ib_rst VDD VSS intcore

@@ -1,22 +1,15 @@
 * Mid-rail reference buffer
-.subckt vcm IB VCM AMP VCMF VREFL VREFH REP REPSENSE VDD VSS
+.subckt vcm IB VCM AMP VREFL VREFH REP REPSENSE VDD VSS
 
 * bias input
 xmib IB IB VDD VDD sg13_hv_pmos w=120u l=2u ng=6 ; holds IB near VDD - 0.8 V
-xmpn nb IB VDD VDD sg13_hv_pmos w=120u l=2u ng=6
-xmnb nb nb VSS VSS sg13_hv_nmos w=20u l=2u ng=2
+xmpn nb IB VDD VDD sg13_hv_pmos w=30u l=2u ; 2.5 uA
+xmnb nb nb VSS VSS sg13_hv_nmos w=5u l=2u
 
-* follower bias reference
-xmpdsink pd nb VSS VSS sg13_hv_nmos w=20u l=2u ng=2
-xrpd VDD spd VSS rppd w=2u l=384.6u ; 50 kOhm, ten times the follower source resistor
-xmpd pd pd spd VDD sg13_hv_pmos w=60u l=1u ng=3
-
-* bias line filter
-xrpf1 pd pf1 VSS rppd w=0.5u l=961u
-xrpf2 pf1 pf2 VSS rppd w=0.5u l=961u
-xrpf3 pf2 pf3 VSS rppd w=0.5u l=961u
-xrpf4 pf3 pf VSS rppd w=0.5u l=961u
-xcpf VDD pf VDD VDD sg13_hv_pmos w=240u l=15u ng=8 ; 15 pF gate capacitance, pole near 5 kHz
+* sink reference, degenerated like the sink
+xmpd nd IB VDD VDD sg13_hv_pmos w=120u l=2u ng=6 ; 10 uA, charges the sink filter fast at start
+xmnd nd nd snd VSS sg13_hv_nmos w=20u l=2u ng=2
+xrnd snd VSS VSS rppd w=1u l=115u b=0 ; 30 kOhm
 
 * divider
 xmdiv dtop IB VDD VDD sg13_hv_pmos w=100u l=0.4u ng=5 ; opens when IB stops, 2 mV of tap error
@@ -33,83 +26,114 @@ xrd10 d9 VSS VSS rppd w=0.5u l=231u
 
 * replica servo amplifier
 * The replica output REP and the servo input REPSENSE are joined at the top level, so a bench can
-* open this loop too.
-xmtail tail nb VSS VSS sg13_hv_nmos w=10u l=2u ; 5 uA
-xmina oa mid tail VSS sg13_hv_nmos w=10u l=2u
-xminb gr REPSENSE tail VSS sg13_hv_nmos w=10u l=2u
-xmlda oa oa VDD VDD sg13_hv_pmos w=4u l=2u
-xmldb gr oa VDD VDD sg13_hv_pmos w=4u l=2u
+* open this loop too. A PMOS pair, because its output sits a PMOS gate-source voltage below mid-rail.
+xmtail tail IB VDD VDD sg13_hv_pmos w=48u l=2u ng=2 ; 4 uA
+xmina oa mid tail tail sg13_hv_pmos w=20u l=2u ng=2
+xminb gr REPSENSE tail tail sg13_hv_pmos w=20u l=2u ng=2
+xmlda oa oa VSS VSS sg13_hv_nmos w=4u l=4u
+xmldb gr oa VSS VSS sg13_hv_nmos w=4u l=4u
 xccomp gr VSS cap_cmim w=25.8u l=25.8u ; 1 pF
 
-* replica follower
-xmrep xr gr REP VSS sg13_hv_nmos w=160u l=2u ng=4 ; one tenth of the output follower
-xmrsink REP nb VSS VSS sg13_hv_nmos w=20u l=2u ng=2
-xmrload xr xr VDD VDD sg13_hv_pmos w=8u l=1u ; copies the follower drain voltage
+* replica follower, one twentieth of the output follower
+xmrsrc REP IB VDD VDD sg13_hv_pmos w=60u l=2u ng=3 ; 5 uA
+xmrep rd gr REP REP sg13_hv_pmos w=80u l=1u ng=4
+xmrd rd rd VSS VSS sg13_hv_nmos w=5u l=1u ; copies the shunt gate voltage
 
-* input filter
-xrf1 gr f1 VSS rppd w=0.5u l=961u
-xrf2 f1 f2 VSS rppd w=0.5u l=961u
-xrf3 f2 f3 VSS rppd w=0.5u l=961u
-xrf4 f3 f4 VSS rppd w=0.5u l=961u
-xrf5 f4 f5 VSS rppd w=0.5u l=961u
-xrf6 f5 f6 VSS rppd w=0.5u l=961u
-xrf7 f6 f7 VSS rppd w=0.5u l=961u
-xrf8 f7 f8 VSS rppd w=0.5u l=961u
-xrf9 f8 f9 VSS rppd w=0.5u l=961u
-xrf10 f9 gin VSS rppd w=0.5u l=961u ; 5 MOhm into 40 pF, 2 nV at 100 kHz
-xcf1 gin VSS cap_cmim w=73u l=73u
-xcf2 gin VSS cap_cmim w=73u l=73u
-xcf3 gin VSS cap_cmim w=73u l=73u
-xcf4 gin VSS cap_cmim w=73u l=73u
-xcf5 gin VSS cap_cmim w=73u l=73u
+* mid-rail filter, two sections of 22 MOhm and 60 pF (120 Hz each)
+* VCM/VDD stays near 0.01 at 1 kHz with R and C low. The last units' noise dominates, about 1.5 nV
+* at 100 kHz, because the rppd's own capacitance grounds the nodes between them.
+xrfa1 gr fa1 VSS rppd w=0.5u l=3840u b=0 ; 2 MOhm units
+xrfa2 fa1 fa2 VSS rppd w=0.5u l=3840u b=0
+xrfa3 fa2 fa3 VSS rppd w=0.5u l=3840u b=0
+xrfa4 fa3 fa4 VSS rppd w=0.5u l=3840u b=0
+xrfa5 fa4 fa5 VSS rppd w=0.5u l=3840u b=0
+xrfa6 fa5 fa6 VSS rppd w=0.5u l=3840u b=0
+xrfa7 fa6 fa7 VSS rppd w=0.5u l=3840u b=0
+xrfa8 fa7 fa8 VSS rppd w=0.5u l=3840u b=0
+xrfa9 fa8 fa9 VSS rppd w=0.5u l=3840u b=0
+xrfa10 fa9 fa10 VSS rppd w=0.5u l=3840u b=0
+xrfa11 fa10 f1 VSS rppd w=0.5u l=3840u b=0
+xcf1 f1 VSS cap_cmim w=200u l=200u ; 60 pF
+xrfb1 f1 fb1 VSS rppd w=0.5u l=3840u b=0
+xrfb2 fb1 fb2 VSS rppd w=0.5u l=3840u b=0
+xrfb3 fb2 fb3 VSS rppd w=0.5u l=3840u b=0
+xrfb4 fb3 fb4 VSS rppd w=0.5u l=3840u b=0
+xrfb5 fb4 fb5 VSS rppd w=0.5u l=3840u b=0
+xrfb6 fb5 fb6 VSS rppd w=0.5u l=3840u b=0
+xrfb7 fb6 fb7 VSS rppd w=0.5u l=3840u b=0
+xrfb8 fb7 fb8 VSS rppd w=0.5u l=3840u b=0
+xrfb9 fb8 fb9 VSS rppd w=0.5u l=3840u b=0
+xrfb10 fb9 fb10 VSS rppd w=0.5u l=3840u b=0
+xrfb11 fb10 gin VSS rppd w=0.5u l=3840u b=0
+xcf2 gin VSS cap_cmim w=200u l=200u
+
+* sink bias filter, 1 kHz
+xrnf1 nd nf1 VSS rppd w=0.5u l=3840u b=0
+xrnf2 nf1 nf2 VSS rppd w=0.5u l=3840u b=0
+xrnf3 nf2 nf3 VSS rppd w=0.5u l=3840u b=0
+xrnf4 nf3 nbf VSS rppd w=0.5u l=3840u b=0
+xcnf nbf VSS cap_cmim w=115u l=115u ; 20 p
+
+* sink bias bypass
+* Shorts the sink filter while its output is more than n UT ln 24 below the reference, which
+* happens at every enable. A sink left without bias holds VCM down by its missing gate-source voltage.
+xsf1 sfd nbf sfs VSS sg13_hv_nmos w=4u l=1u m=24
+xsf2 sfo nd sfs VSS sg13_hv_nmos w=4u l=1u
+xsft sfs nb VSS VSS sg13_hv_nmos w=1u l=2u ; 0.5 uA
+xsfp1 sfd sfd VDD VDD sg13_hv_pmos w=1u l=4u
+xsfp2 sfo sfd VDD VDD sg13_hv_pmos w=1u l=4u
+xsfin sfon sfo VDD VDD sg13_hv_pmos w=1u l=1u
+xsfinn sfon sfo sfsink VSS sg13_hv_nmos w=1u l=1u
+xsfins sfsink nb VSS VSS sg13_hv_nmos w=1u l=2u
+xbypass nd sfon nbf VSS sg13_hv_nmos w=4u l=1u
 
 * output follower
-* The shunt device and the sink drive AMP, which the top level ties to VCM, so a bench can open
-* the loop between the two pins.
-xmfol x gin VCM VSS sg13_hv_nmos w=1600u l=2u ng=40 ; 100 uA, 2.3 mS for the noise
-xrsrc VDD sx VSS rppd w=2u l=38.46u ; 5 kOhm, 0.5 V drop keeps the source current quiet
-xmsrc x pf sx VDD sg13_hv_pmos w=600u l=1u ng=30
-xmlim sh IB VDD VDD sg13_hv_pmos w=200u l=0.5u ng=10 ; starves the shunt device when IB stops
-xmshunt AMP x sh VDD sg13_hv_pmos w=100u l=1u ng=5 ; 30 uA, wide for gm, X swing reaches gin through Cgd
-xmsink AMP nb VSS VSS sg13_hv_nmos w=250u l=2u ng=25 ; 130 uA
-xcx x VDD cap_cmim w=73u l=73u ; 8 pF, 70 deg with 25 pF on VCM
+* A flipped PMOS follower: its drain node X and the shunt device sit on VSS, and its body on VCM,
+* so neither the supply nor the body moves the gate-source voltage. The source and the shunt drive
+* AMP, which the top level ties to VCM, so a bench can open the loop between the two pins.
+xmfol x gin VCM VCM sg13_hv_pmos w=1600u l=1u ng=80 ; 100 uA in weak inversion, 2 nV at 100 kHz
+xmsink x nbf sx VSS sg13_hv_nmos w=200u l=2u ng=20 ; 100 uA
+xrsink sx VSS VSS rppd w=2u l=23u b=0 ; 3 kOhm, cuts the sink's and its gate's noise sevenfold
+xmshunt AMP x VSS VSS sg13_hv_nmos w=20u l=1u ng=2 ; 20 uA, narrow so X sits high enough for the sink
+xmsrc AMP IB VDD VDD sg13_hv_pmos w=1440u l=2u ng=72 ; 120 uA
+xcx x VSS cap_cmim w=115u l=115u ; 20 p, dominant pole, near 90 deg with the channel's load
 
-* idle detector
-xmidlep idle VSS VDD VDD sg13_hv_pmos w=0.3u l=100u ; always on, 0.3 uA
-xmidlen idle nb VSS VSS sg13_hv_nmos w=6u l=2u ; 3 uA, holds idle low while IB flows
+* filter output shifted up like the replica
+* The window compares the filter's output with the servo's output through two alike followers, so the
+* filter tracks the tap from the first volt of a supply ramp, where VCM itself is still clamped.
+xmgsrc gs IB VDD VDD sg13_hv_pmos w=12u l=2u ; 1 uA
+xmgs VSS gin gs gs sg13_hv_pmos w=16u l=1u
 
-* reset while idle
-xmtreset tmr idle VSS VSS sg13_hv_nmos w=1u l=0.45u
-xmstartreset start idle VSS VSS sg13_hv_nmos w=1u l=0.45u
-xmginreset gin idle VSS VSS sg13_hv_nmos w=1u l=1u ; keeps the follower off, so VCM cannot jump on enable
+* window comparator, filter below the tap
+xwl1 wld gs wls VSS sg13_hv_nmos w=4u l=1u m=24 ; 24:1 trips at n UT ln 24, about 100 mV at tt
+xwl2 wlo REP wls VSS sg13_hv_nmos w=4u l=1u
+xwlt wls nb VSS VSS sg13_hv_nmos w=1u l=2u ; 0.5 uA
+xwlp1 wld wld VDD VDD sg13_hv_pmos w=1u l=4u
+xwlp2 wlo wld VDD VDD sg13_hv_pmos w=1u l=4u
 
-* start-up bypass
-* Bypass the three filters for the first 60 to 100 us after IB appears, so the outputs settle in
-* tens of microseconds instead of milliseconds. The start node has the weakest pull-up, so the
-* bypass switches stay off while the simulator searches the operating point.
-xmtimer tmr IB VDD VDD sg13_hv_pmos w=0.4u l=2u ; 35 nA into 5 pF, 7 mV/us
-xctimer tmr VSS cap_cmim w=57.7u l=57.7u
-xmstartp start IB VDD VDD sg13_hv_pmos w=0.15u l=2u ; 12 nA, a third of the timer current
-xmstartn start tmr VSS VSS sg13_hv_nmos w=1u l=1u
-xmstartinvp startb start VDD VDD sg13_hv_pmos w=0.5u l=2u
-xmstartinvn startb start VSS VSS sg13_hv_nmos w=0.5u l=2u
-xmbypb pf startb pd pd sg13_hv_pmos w=4u l=0.4u
-xmbypf gin startb gr gr sg13_hv_pmos w=4u l=0.4u
-xmbyps VCM start VCMF VSS sg13_hv_nmos w=10u l=0.45u
+* window comparator, filter above the tap
+xwh1 whd REP whs VSS sg13_hv_nmos w=4u l=1u m=24
+xwh2 who gs whs VSS sg13_hv_nmos w=4u l=1u
+xwht whs nb VSS VSS sg13_hv_nmos w=1u l=2u
+xwhp1 whd whd VDD VDD sg13_hv_pmos w=1u l=4u
+xwhp2 who whd VDD VDD sg13_hv_pmos w=1u l=4u
+xhin whon who VDD VDD sg13_hv_pmos w=1u l=1u ; inverts the high-side output
+xhinn whon who hsink VSS sg13_hv_nmos w=1u l=1u
+xhins hsink nb VSS VSS sg13_hv_nmos w=1u l=2u ; starves the inverter while the bias is off
 
-* second filter
-xr21 VCM v1 VSS rppd w=0.5u l=961u
-xr22 v1 v2 VSS rppd w=0.5u l=961u
-xr23 v2 v3 VSS rppd w=0.5u l=961u
-xr24 v3 v4 VSS rppd w=0.5u l=961u
-xr25 v4 v5 VSS rppd w=0.5u l=961u
-xr26 v5 v6 VSS rppd w=0.5u l=961u
-xr27 v6 v7 VSS rppd w=0.5u l=961u
-xr28 v7 v8 VSS rppd w=0.5u l=961u
-xr29 v8 v9 VSS rppd w=0.5u l=961u
-xr210 v9 VCMF VSS rppd w=0.5u l=961u ; 5 MOhm into 30 pF
-xc21 VCMF VSS cap_cmim w=70.7u l=70.7u
-xc22 VCMF VSS cap_cmim w=70.7u l=70.7u
-xc23 VCMF VSS cap_cmim w=70.7u l=70.7u
-xc24 VCMF VSS cap_cmim w=70.7u l=70.7u
+* filter precharge, 40 uA into each capacitor towards the window
+xpu1 pu1 IB VDD VDD sg13_hv_pmos w=480u l=2u ng=24
+xpus1 f1 wlo pu1 VDD sg13_hv_pmos w=4u l=2u
+xpu2 pu2 IB VDD VDD sg13_hv_pmos w=480u l=2u ng=24
+xpus2 gin wlo pu2 VDD sg13_hv_pmos w=4u l=2u
+xpd1 pd1 nb VSS VSS sg13_hv_nmos w=80u l=2u ng=8
+xpds1 f1 whon pd1 VSS sg13_hv_nmos w=4u l=2u
+xpd2 pd2 nb VSS VSS sg13_hv_nmos w=80u l=2u ng=8
+xpds2 gin whon pd2 VSS sg13_hv_nmos w=4u l=2u
+
+* wire loads
+xwvcm VCM VSS cparasitic c=100f
+xwx x VSS cparasitic c=50f
+xwgin gin VSS cparasitic c=30f
+xwmid mid VSS cparasitic c=20f
 .ends

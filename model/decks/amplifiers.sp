@@ -6,11 +6,11 @@ ren vdd en 1k
 
 * bias and mid-rail as in the channel
 xbias iref_pin en ib_int ib_diff ib_vcm ib_rst vdd 0 bias
-xvcm ib_vcm vcm vcm vcmf vrefl vrefh rep rep vdd 0 vcm
+xvcm ib_vcm vcm vcm vrefl vrefh rep rep vdd 0 vcm
 
 * integrator amplifier in the core, its loop opened by an inductor
-xcore in plate amp sense vcm vcmf_drive vrefl vrefh ib_int ib_rst vdd 0 intcore
-vdrive_int vcmf_drive vcmf dc 0 ac 0
+xcore in plate amp sense vcm inp_drive vrefl vrefh ib_int ib_rst vdd 0 intcore
+vdrive_int inp_drive vcm dc 0 ac 0
 lopen_int amp in 1g
 cground_int in ground_int 1
 vground_int ground_int vcm dc 0

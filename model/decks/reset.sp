@@ -6,8 +6,8 @@ ren vdd en 1k
 
 * bias, mid-rail and the core with its loop closed as in the channel
 xbias iref_pin en ib_int ib_diff ib_vcm ib_rst vdd 0 bias
-xvcm ib_vcm vcm vcm vcmf vrefl vrefh rep rep vdd 0 vcm
-xcore in vint vint vint vcm vcmf vrefl vrefh ib_int ib_rst_pin vdd 0 intcore
+xvcm ib_vcm vcm vcm vrefl vrefh rep rep vdd 0 vcm
+xcore in vint vint vint vcm vcm vrefl vrefh ib_int ib_rst_pin vdd 0 intcore
 vreset ib_rst_pin ib_rst dc 0
 
 * sensor ramps up to +10 nA, then slowly down to -10 nA; C_D into the summing node

@@ -6,11 +6,11 @@ ren vdd en 1k
 
 * bias and mid-rail as in the channel
 xbias iref_pin en ib_int ib_diff ib_vcm ib_rst vdd 0 bias
-xvcm ib_vcm vcm vcm vcmf vrefl vrefh rep rep vdd 0 vcm
+xvcm ib_vcm vcm vcm vrefl vrefh rep rep vdd 0 vcm
 
 * integrator amplifier with IN driven, differentiator amplifier with its input driven
-xcore in vcm amp vcm vcm vcmf vrefl vrefh ib_int ib_rst vdd 0 intcore
-vin in vcmf dc 0
+xcore in vcm amp vcm vcm vcm vrefl vrefh ib_int ib_rst vdd 0 intcore
+vin in vcm dc 0
 cload_int amp 0 11p
 rload_int amp vcm 1Meg
 xdiffamp vcm diff_inn diff_out ib_diff vdd 0 ota_diff
