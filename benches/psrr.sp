@@ -9,6 +9,9 @@ isen vcm in dc {idc} ac 0
 
 .control
 set num_threads=1
+op
+let vcm_offset_mv = 1e3*(v(vcm)-v(vdd)/2)
+set offset_figure = "vcm_offset_mv = $&vcm_offset_mv"
 
 * drive the supply alone
 ac dec 10 1k 100k
@@ -59,5 +62,6 @@ echo "$vcm_figures_high"
 echo "$integrator_figure"
 echo "$mid_figure"
 echo "$mid_figure_high"
+echo "$offset_figure"
 .endc
 .end

@@ -7,8 +7,8 @@ ren vdd en 1k
 
 * bias, mid-rail and the core, the reset block's VINT input driven on its own
 xbias iref_pin en ib_int ib_diff ib_vcm ib_rst vdd 0 bias
-xvcm ib_vcm vcm vcm vcmf vrefl vrefh rep rep vdd 0 vcm
-xcore in vint vint sense vcm vcmf vrefl vrefh ib_int ib_rst vdd 0 intcore
+xvcm ib_vcm vcm vcm vrefl vrefh rep rep vdd 0 vcm
+xcore in vint vint sense vcm vcm vrefl vrefh ib_int ib_rst vdd 0 intcore
 vsense sense 0 {vdd/2}
 csen in vcm 5p
 
