@@ -271,3 +271,25 @@ timed out (the model bench at ff_cold, 2026-12-21). The block run is now one tra
 current ramps to +10 nA, holds, and falls slowly to -10 nA over 8 ms, and the fit takes the reset
 current as the sensor current less the current into C_F at 21 points of the falling ramp. Its
 first point is the operating point, so it needs one fallback at most.
+
+Supply rejection of the channel
+-------------------------------
+
+With the electrode on VCMF and the sensor's return on VCM, (OUT - VCM)/VDD was -27 to -31 dB
+(``psrr``, 2026-12-21). Tying ota_int's + input to VCM took the 100 kHz figure to -54 dB at tt
+but left -32 dB at 1 kHz, where VINT - VCM still moved 5 V/V. A sweep from 10 Hz showed VINT's
+ripple rising with frequency up to a peak of 15 V/V near 250 Hz, the reset loop's band-pass, so
+the disturbance sat inside the reset loop rather than at the amplifier's input (IN - VCM moved
+only 0.5 mV/V). It had three parts, each found by giving one group of devices a quiet supply on
+the schematic at tt.
+
+- The gate filters' capacitors returned to VSS while the electrode moved with VCM. They now
+  return to VCM, which gave -39 dB at 1 kHz.
+- VCM itself followed VDD by 0.30 V/V at 1 kHz. The rebuilt mid-rail block (two 22 MOhm and
+  60 pF sections, a PMOS follower whose drain node sits on VSS) brings that to 0.004 to
+  0.010 V/V, which gave -54 dB at tt.
+- The source device xmn and the level-shift follower xmf, both 1 um long with their drains on
+  VDD, change their sub-threshold current with the supply through drain-induced barrier
+  lowering. Giving only xmn's drain a quiet supply halved VINT's ripple. Both devices, and the
+  replica xmrep that must match xmf, are now 4 um long at the same W/L ratio of 13:1, which gave
+  -61 to -68 dB at 1 kHz at the four corners (``signoff sim ... psrr --schematic``, 2026-12-21).

@@ -189,9 +189,9 @@ def main():
 
     # boosts and precharge against VINT, the gate held at the replica and 0.3 V either side
     simulate(run, "boost", deck("boost", GATE=prefix + "gaten", REPLICA=prefix + "qrep"), header, cells)
-    centred = fit.table(os.path.join(run, "boost_0.txt"), 2)
-    below = fit.table(os.path.join(run, "boost_-0.3.txt"), 2)
-    above = fit.table(os.path.join(run, "boost_0.3.txt"), 2)
+    centred, below, above = (fit.joined(fit.table(os.path.join(run, f"boost_{offset}_low.txt"), 2),
+                                        fit.table(os.path.join(run, f"boost_{offset}_high.txt"), 2))
+                             for offset in ("0", "-0.3", "0.3"))
     low, high = fit.boost(centred[:, 0], centred[:, 1], vdd)
     precharge_up = fit.precharge(centred[:, 0], centred[:, 1], below[:, 1], vdd, upward=True)
     precharge_down = fit.precharge(centred[:, 0], centred[:, 1], above[:, 1], vdd, upward=False)

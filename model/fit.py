@@ -223,6 +223,17 @@ def ramp_points(time, vint, gate, cf, ramp, count=21):
     return -(sensor + feedback), numpy.interp(points, time, gate)
 
 
+def joined(falling, rising):
+    """One rising sweep from two that start at the same point, one run down and one run up."""
+    falling = numpy.asarray(falling, float)
+    rising = numpy.asarray(rising, float)
+    if falling.ndim != 2 or rising.ndim != 2 or falling.shape[1] != rising.shape[1]:
+        raise FitError("the two half sweeps do not have the same columns")
+    if abs(falling[0, 0] - rising[0, 0]) > 1e-9 * max(1.0, abs(rising[0, 0])):
+        raise FitError("the two half sweeps do not start at the same point")
+    return numpy.vstack([falling[::-1], rising[1:]])
+
+
 def plateau(volts, currents, supply, low, high):
     """Median current between two fractions of the supply."""
     inside = (volts >= low * supply) & (volts <= high * supply)

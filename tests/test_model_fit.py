@@ -184,6 +184,21 @@ class BoostSweep:
                 - low * logistic(0.6 - self.volts, 0.05))
 
 
+class Joined(unittest.TestCase):
+    def test_two_halves_make_one_rising_sweep(self):
+        falling = numpy.array([[1.5, 0.0], [1.0, -1.0], [0.5, -2.0]])
+        rising = numpy.array([[1.5, 0.0], [2.0, 3.0], [2.5, 5.0]])
+        joined = fit.joined(falling, rising)
+        self.assertEqual(joined[:, 0].tolist(), [0.5, 1.0, 1.5, 2.0, 2.5])
+        self.assertEqual(joined[:, 1].tolist(), [-2.0, -1.0, 0.0, 3.0, 5.0])
+
+    def test_different_starts_or_columns_fail(self):
+        with self.assertRaises(fit.FitError):
+            fit.joined(numpy.array([[1.5, 0.0], [1.0, 1.0]]), numpy.array([[1.6, 0.0], [2.0, 1.0]]))
+        with self.assertRaises(fit.FitError):
+            fit.joined(numpy.array([[1.5, 0.0, 1.0]]), numpy.array([[1.5, 0.0], [2.0, 1.0]]))
+
+
 class Boost(BoostSweep, unittest.TestCase):
     def test_known_boosts(self):
         low, high = fit.boost(self.volts, self.sweep(10e-9, 12e-9), self.supply)

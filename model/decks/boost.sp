@@ -19,12 +19,17 @@ vhold $GATE $REPLICA dc 0
 set num_threads=1
 set wr_singlescale
 let step = supply/200
+let half = supply/2
+let down = -step
 
-* sweep VINT with the gate at the replica, then 0.3 V below and above it
+* Sweep VINT with the gate at the replica, then 0.3 V below and above it. Each sweep starts at
+* mid-supply and runs out to one rail, so that its first operating point is the quiet one.
 foreach offset 0 -0.3 0.3
   alter vhold dc=$offset
-  dc vsense 0 $&supply $&step
-  wrdata boost_{$offset}.txt i(vhold)
+  dc vsense $&half 0 $&down
+  wrdata boost_{$offset}_low.txt i(vhold)
+  dc vsense $&half $&supply $&step
+  wrdata boost_{$offset}_high.txt i(vhold)
 end
 
 .endc
