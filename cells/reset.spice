@@ -41,7 +41,7 @@ xbhp2 gaten bhd VDD VDD sg13_hv_pmos w=1u l=4u     ; 10 nA into 30 p
 
 * quiescent replica of the follower, source at mid-rail
 xprep qrep IBIAS VDD VDD sg13_hv_pmos w=1u l=10u         ; 20 nA, half the level shift's, centres the window
-xmrep qrep qrep VCM VSS sg13_hv_nmos w=52u l=4u          ; copy of xmf
+xmrep qrep qrep VCM VSS sg13_hv_nmos w=52u l=8u          ; copy of xmf
 
 * window comparator, gate below the replica
 xwl1 wld gaten wls VSS sg13_hv_nmos w=1u l=2u m=24      ; 24:1 trips at n UT ln 24, about 100 mV at tt
@@ -67,7 +67,7 @@ xpds gaten whon pdd VSS sg13_hv_nmos w=1u l=10u          ; on while the gate is 
 xpdn pdd bld VSS VSS sg13_hv_nmos w=2u l=4u m=20
 
 * class-AB level shift, Iq = 40 nA / 13
-xmf VDD gaten shift VSS sg13_hv_nmos w=52u l=4u    ; follower, 13 times xmn
+xmf VDD gaten shift VSS sg13_hv_nmos w=52u l=8u    ; follower, 13 times xmn
 xmpd gatep gatep shift shift sg13_hv_pmos w=13u l=4u ; diode, 13 times xmp
 
 * gate filters, 16 kHz
@@ -77,6 +77,6 @@ xrgp gatep gp VSS rppd w=0.5u l=1920u b=0
 xcgp gp VCM cap_cmim w=81u l=81u
 
 * reset devices at the electrode, sources at IN
-xmn VDD gn IN VSS sg13_hv_nmos w=4u l=4u         ; sources current into IN
+xmn VDD gn IN VSS sg13_hv_nmos w=4u l=8u         ; sources current into IN
 xmp VSS gp IN IN sg13_hv_pmos w=1u l=4u          ; sinks current from IN
 .ends

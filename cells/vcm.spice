@@ -39,8 +39,9 @@ xmrsrc REP IB VDD VDD sg13_hv_pmos w=60u l=2u ng=3 ; 5 uA
 xmrep rd gr REP REP sg13_hv_pmos w=80u l=1u ng=4
 xmrd rd rd VSS VSS sg13_hv_nmos w=5u l=1u ; copies the shunt gate voltage
 
-* mid-rail filter, two sections of 22 MOhm and 60 pF (120 Hz each)
-* VCM/VDD stays near 0.01 at 1 kHz with R and C low. The last units' noise dominates, about 1.5 nV
+* mid-rail filter, three sections of 22 MOhm and 60 pF (120 Hz each)
+* VCM/VDD stays near 0.002 at 1 kHz with R and C low, where the reset devices' body effect turns
+* VCM's movement into electrode current. The last units' noise dominates, about 1.5 nV
 * at 100 kHz, because the rppd's own capacitance grounds the nodes between them.
 xrfa1 gr fa1 VSS rppd w=0.5u l=3840u b=0 ; 2 MOhm units
 xrfa2 fa1 fa2 VSS rppd w=0.5u l=3840u b=0
@@ -64,8 +65,20 @@ xrfb7 fb6 fb7 VSS rppd w=0.5u l=3840u b=0
 xrfb8 fb7 fb8 VSS rppd w=0.5u l=3840u b=0
 xrfb9 fb8 fb9 VSS rppd w=0.5u l=3840u b=0
 xrfb10 fb9 fb10 VSS rppd w=0.5u l=3840u b=0
-xrfb11 fb10 gin VSS rppd w=0.5u l=3840u b=0
-xcf2 gin VSS cap_cmim w=200u l=200u
+xrfb11 fb10 f2 VSS rppd w=0.5u l=3840u b=0
+xcf2 f2 VSS cap_cmim w=200u l=200u
+xrfc1 f2 fc1 VSS rppd w=0.5u l=3840u b=0
+xrfc2 fc1 fc2 VSS rppd w=0.5u l=3840u b=0
+xrfc3 fc2 fc3 VSS rppd w=0.5u l=3840u b=0
+xrfc4 fc3 fc4 VSS rppd w=0.5u l=3840u b=0
+xrfc5 fc4 fc5 VSS rppd w=0.5u l=3840u b=0
+xrfc6 fc5 fc6 VSS rppd w=0.5u l=3840u b=0
+xrfc7 fc6 fc7 VSS rppd w=0.5u l=3840u b=0
+xrfc8 fc7 fc8 VSS rppd w=0.5u l=3840u b=0
+xrfc9 fc8 fc9 VSS rppd w=0.5u l=3840u b=0
+xrfc10 fc9 fc10 VSS rppd w=0.5u l=3840u b=0
+xrfc11 fc10 gin VSS rppd w=0.5u l=3840u b=0
+xcf3 gin VSS cap_cmim w=200u l=200u
 
 * sink bias filter, 1 kHz
 xrnf1 nd nf1 VSS rppd w=0.5u l=3840u b=0
@@ -126,10 +139,14 @@ xpu1 pu1 IB VDD VDD sg13_hv_pmos w=480u l=2u ng=24
 xpus1 f1 wlo pu1 VDD sg13_hv_pmos w=4u l=2u
 xpu2 pu2 IB VDD VDD sg13_hv_pmos w=480u l=2u ng=24
 xpus2 gin wlo pu2 VDD sg13_hv_pmos w=4u l=2u
+xpu3 pu3 IB VDD VDD sg13_hv_pmos w=480u l=2u ng=24
+xpus3 f2 wlo pu3 VDD sg13_hv_pmos w=4u l=2u
 xpd1 pd1 nb VSS VSS sg13_hv_nmos w=80u l=2u ng=8
 xpds1 f1 whon pd1 VSS sg13_hv_nmos w=4u l=2u
 xpd2 pd2 nb VSS VSS sg13_hv_nmos w=80u l=2u ng=8
 xpds2 gin whon pd2 VSS sg13_hv_nmos w=4u l=2u
+xpd3 pd3 nb VSS VSS sg13_hv_nmos w=80u l=2u ng=8
+xpds3 f2 whon pd3 VSS sg13_hv_nmos w=4u l=2u
 
 * wire loads
 xwvcm VCM VSS cparasitic c=100f
