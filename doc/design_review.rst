@@ -9,9 +9,13 @@ the acquisition scheme that replaced its timed precharge, by a separate pass tha
 the scheme and worked its cases by hand and with simulations of the schematic. Cases T1 and T2
 were found in the gain trim, when its law was widened from 88 kOhm + 3 kOhm x code (which cannot
 reach 1 MOhm within 3 % at ff_cold: code 7 gives 0.955 MOhm), by a separate pass that worked the
-proposed 84 kOhm + 4 kOhm x code by hand and with two simulations at ss_cold and ss_hot. The
-table gives the failing case, its severity, the fix now in the design, and the run that covers
-it.
+proposed 84 kOhm + 4 kOhm x code by hand and with two simulations at ss_cold and ss_hot. Cases
+13 to 16 were found in the drawn core, the model and the datasheet, by a rerun of the sign-off on a
+clean clone, a reading of every run log and a trace of one supply path. Cases 17 to 23 were found
+in the scheme that moved the electrode onto VCM, quietened the mid-rail and gated the reset
+precharge, by a separate pass that had no part in it and worked its cases by hand and with
+simulations of the schematic. The table gives the failing case, its severity, the fix now in the
+design, and the run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -209,3 +213,87 @@ it.
      - ``trim`` at every corner (rows ``trim_best``, ``trim_step`` and ``trim_step_max``). A part
        trimmed at 27 C and run at -40 C and 85 C is not a locked corner and was worked by hand
        only.
+   * - 13
+     - ac at ff_cold and ss_cold with +-10 nA and +-1 nA, and in mismatch samples: Newton, gmin and
+       source stepping all failed, and 21 of 170 runs took their operating point from a 12 ms
+       transient, 250 to 660 s each. A deck at ff_cold with +10 nA failed that transient too.
+     - CI over its time, and an integrator's own deck may not solve
+     - The timed start-up of the mid-rail block and the precharge switches of the reset block
+       were the parts that gmin stepping could not follow (each removed alone let the failing
+       decks converge). The mid-rail start-up now follows the state, and the reset precharge flows
+       only with its boost. The configurations switch ngspice's transient fallback off.
+     - Every run of ``signoff run``, in which a failed operating point fails its run.
+   * - 14
+     - psrr at tt: the electrode sat on VCMF and the sensor returned to VCM, so 0.205 V/V of supply
+       sat across the sensor's 5 pF, and (OUT - VCM)/VDD was -27 to -31 dB.
+     - supply rejection, VINT swing lost to ripple
+     - IN is held at VCM itself (VCMF is gone), the gate filters return to VCM, VCM is filtered by
+       three sections of 22 MOhm and 60 pF behind a PMOS follower whose drain node sits on VSS,
+       and the reset source, follower and replica are 8 um long (cases 17 and 18).
+     - ``psrr`` at every corner with -10, 0 and +10 nA, rows ``psrr_vcm_1k`` and
+       ``psrr_vcm_100k`` (at most -60 dB).
+   * - 15
+     - function at ss_hot, +10 nA, 1 ms ramp, 8 mismatch samples: 3.97 to 4.71 ms against 5 ms.
+     - misses ``settle`` on a few percent of parts
+     - The mid-rail start-up follows the state, so VCM no longer lags the ramp.
+     - ``settle`` over 8 mismatch samples at ss_hot, +10 nA and a 1 ms ramp (row
+       ``settle_mismatch``).
+   * - 16
+     - +30 nA at ss_hot and ff_cold: the 400 nA precharge held the sink's gate at the window edge
+       against the 10 nA boost, and VINT railed.
+     - DC range of little margin
+     - The precharge flows only in the direction of the boost that is on, so inside VINT's window
+       the gate is left to the loop and can sit beyond the precharge window.
+     - ``ac`` at every corner with -30 and +30 nA (row ``dc_range``, at most 250 mV).
+   * - 17
+     - psrr with changes 1 and 2 and a quieter VCM, -10 nA at ss_cold: -48.3 dB at 1 kHz. The
+       drains of the source device xmn and the follower xmf sit on VDD, and their sub-threshold
+       currents follow it. At -10 nA the source device dominates, at +10 nA the follower.
+     - blocks ``psrr_vcm_1k``
+     - xmn, xmf and the replica xmrep are 8 um long at their old W/L ratio of 13:1, and the
+       third filter section brings VCM's 1 kHz ripple to 0.001 V/V, which leaves the body effect
+       of the same devices small.
+     - ``psrr`` at every corner with -10, 0 and +10 nA.
+   * - 18
+     - psrr with a slower filter: VCM/VDD at 100 kHz stays near 0.01, because the old NMOS
+       follower's drain node followed VDD and coupled into the filter node through its gate-drain
+       capacitance.
+     - blocks ``psrr_vcm_100k``
+     - A PMOS follower with its drain node and shunt device on VSS and its body on VCM. VCM/VDD is
+       about 2e-4 at 100 kHz.
+     - ``psrr``, which prints ``vcm_100k_db``.
+   * - 19
+     - +30 nA with the configuration's rshunt: the boost diodes carry only leakage while off, and
+       the x20 precharge mirrors turned 3 pA into 0.22 to 0.25 nA onto the gate node. VINT sat
+       0.26 to 0.50 V off.
+     - fails ``dc_range``
+     - A 2.5 nA bleed beside each boost diode keeps its precharge mirror off until the boost
+       really conducts.
+     - ``ac`` at every corner with -30 and +30 nA (row ``dc_range``).
+   * - 20
+     - loops at ff_cold with no sensor, first draft: Newton, gmin and source stepping failed, and
+       so did a nodeset of the twelve top-level nets.
+     - blocks CI
+     - The circuit fixes of case 13. No nodeset is used.
+     - Every run of ``signoff run`` with the transient fallback off.
+   * - 21
+     - loops, servo and core instantiated intcore with the old VCMF on its + input, so the margins
+       were measured on a circuit that is not the product.
+     - gap in the stability rows
+     - Every bench joins intcore's VCMF pin to VCM, as the top level does.
+     - ``loops``, ``servo`` and ``core`` at every corner.
+   * - 22
+     - The proposed mid-rail window compared the divider tap with the filter output, which sits a
+       follower's gate-source voltage (about 1 V) away, so it would have tripped at the correct
+       operating point and held VCM 1 V low.
+     - would block every row
+     - The window compares the filter output and the replica servo's output, each shifted by an
+       alike PMOS follower.
+     - ``vcm_startup`` at every corner (row ``vcm_wake``), ``settle`` and ``enable``.
+   * - 23
+     - enable at ss_hot with +10 nA: the draft woke in 4.04 ms where the previous cells took
+       3.55 ms, and on EN rising the timed bypass joined VCM to a discharged VCMF, so VCM fell to
+       0 V for about 2 us.
+     - margin, minor
+     - The bypass and VCMF are gone with the new mid-rail block.
+     - ``enable`` at every corner with -10 and +10 nA (row ``enable_wake``).
