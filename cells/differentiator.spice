@@ -11,9 +11,25 @@ xr2 t2 t3 VSS rppd w=2u l=110.83u b=0          ; 14.4 k, TRIM2
 xrf t3 OUT VSS rppd w=2u l=656.4u b=0          ; 85.1 k, 85.6 k less two switches on at code 4
 
 * trim switches, on while the pin is low
-xs0 sum TRIM0 t1 VCM sg13_hv_pmos w=40u l=0.4u ng=4   ; 260 to 310 ohm over the corners
-xs1 t1 TRIM1 t2 VCM sg13_hv_pmos w=40u l=0.4u ng=4
-xs2 t2 TRIM2 t3 VCM sg13_hv_pmos w=40u l=0.4u ng=4
+xs0 sum gate0 t1 VCM sg13_hv_pmos w=40u l=0.4u ng=4   ; 260 to 310 ohm over the corners
+xs1 t1 gate1 t2 VCM sg13_hv_pmos w=40u l=0.4u ng=4
+xs2 t2 gate2 t3 VCM sg13_hv_pmos w=40u l=0.4u ng=4
+
+* switch gates, at VSS while the pin is low and at VCM while it is high
+* A high pin carries the supply's ripple, and an off switch's overlap capacitance would put it on the
+* resistor taps, so each gate is driven by an inverter on VCM instead. Vsg = 0 keeps the switch off.
+xi0p trim0_n TRIM0 VDD VDD sg13_hv_pmos w=2u l=0.4u
+xi0n trim0_n TRIM0 VSS VSS sg13_hv_nmos w=1u l=0.45u
+xg0p gate0 trim0_n VCM VCM sg13_hv_pmos w=2u l=0.4u
+xg0n gate0 trim0_n VSS VSS sg13_hv_nmos w=1u l=0.45u
+xi1p trim1_n TRIM1 VDD VDD sg13_hv_pmos w=2u l=0.4u
+xi1n trim1_n TRIM1 VSS VSS sg13_hv_nmos w=1u l=0.45u
+xg1p gate1 trim1_n VCM VCM sg13_hv_pmos w=2u l=0.4u
+xg1n gate1 trim1_n VSS VSS sg13_hv_nmos w=1u l=0.45u
+xi2p trim2_n TRIM2 VDD VDD sg13_hv_pmos w=2u l=0.4u
+xi2n trim2_n TRIM2 VSS VSS sg13_hv_nmos w=1u l=0.45u
+xg2p gate2 trim2_n VCM VCM sg13_hv_pmos w=2u l=0.4u
+xg2n gate2 trim2_n VSS VSS sg13_hv_nmos w=1u l=0.45u
 
 * weak pulls to code 4 on open pins, 100 nA each from the amplifier's 10 uA bias, off with EN low
 xpull2 TRIM2 IBIAS VDD VDD sg13_hv_pmos w=1u l=10u
