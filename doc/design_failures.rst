@@ -271,3 +271,22 @@ timed out (the model bench at ff_cold, 2026-12-21). The block run is now one tra
 current ramps to +10 nA, holds, and falls slowly to -10 nA over 8 ms, and the fit takes the reset
 current as the sensor current less the current into C_F at 21 points of the falling ramp. Its
 first point is the operating point, so it needs one fallback at most.
+
+Integrator bias filtered against VDD
+------------------------------------
+
+The first fix for the integrator's supply rejection filtered the gate line of ota_int's PMOS
+sources against VDD (1 MOhm of rppd and a 4.6 pF PMOS capacitor). (OUT - VCM)/VDD at 100 kHz fell
+from -57.5 dB to -37.1 dB at ss_hot, because the resistor's substrate capacitance ties its body to
+VSS, so the filtered node moved 2.5 % of the ripple against VDD. The filter now sits on an NMOS
+copy of IBIAS, referred to VSS, which feeds a PMOS diode for the sources (``psrr``, ss_hot,
+schematic, 2026-12-21).
+
+Noise of the bias filter
+------------------------
+
+With the sink at L = 2 um, the 2 MOhm filter resistor's noise, passed by the sink's transconductance
+into the tail and through the input pair's gate capacitance into IN, added 25 fA/rtHz at the
+input, and the input noise with no DC rose from 74.2 to 76.3 fA/rtHz at ss_hot. The sink and its
+NMOS diode now run at L = 8 um, which lowers their gm per amp, and the figure is 72.6 fA/rtHz
+(``noise``, ss_hot, schematic, 2026-12-21).

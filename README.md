@@ -64,6 +64,24 @@ clean-clone sign-off of 2026-12-21), and code 7 still reaches 0.977 MOhm where r
 lowest (ff_cold). Each pin carries a 100 nA pull to code 4, mirrored from ota_diff's bias, so open
 pins give the default gain and the pulls are off with EN low.
 
+A pin never drives a switch gate directly. Each pin feeds an inverter on VDD, and that inverter
+drives a second one that runs from VCM, so a switch gate sits at VSS while its pin is low and at
+VCM (Vsg = 0, off) while it is high. A high pin carries the supply's ripple, and on the gate of an
+off switch its overlap capacitance would put that ripple on the resistor taps.
+
+## Supply rejection
+
+(OUT - VCM)/VDD must stay below -60 dB at 1 kHz and 100 kHz (bench `psrr`). IN, the sensor's
+return and both amplifiers' + inputs sit on VCM, so what remains is each amplifier's own coupling.
+In ota_int, any change of the tail current moves TAIL, and the input pair's 2.2 pF of gate
+capacitance to IN passes that change through C_F to VINT, which the differentiator then raises with
+frequency. The tail current follows VDD through the tail's own output conductance and through IREF,
+whose source has a finite resistance. ota_int therefore cascodes its tail and feeds its PMOS
+sources from a PMOS diode at 40 uA, which an NMOS copy of IBIAS sinks. The copy's gate is filtered
+near 16 kHz by 2 MOhm and a 5 pF NMOS capacitor, both referred to VSS, where the resistor's substrate
+capacitance does no harm. The filter's own noise is kept below the bias noise it removes by running
+the sink at L = 8 um.
+
 ## Model
 
 `model/abbintdiff.va` is a Verilog-A model of the whole channel with the IP's ports, compiled by
@@ -80,7 +98,9 @@ intcore (ota_int, C_F and the reset block) is drawn by `layout/intcore.py` from 
 `layout/ota_int.py` and `layout/reset.py`, which place the kit's PCells one at a time. The core is
 446.9 x 207.8 um. The input pair is four units of 30 fingers a side in a common-centroid pattern
 (AB, BA, BA, AB) with dummies at the row ends, inside an ntap ring on its tail and a ptap ring on
-VSS. The mirror pair is interleaved with dummies. C_F is the 25.8 um cmim unit that C_D uses ten
+VSS. The mirror pair is interleaved with dummies. The tail's cascodes sit in their own row under
+the bias row, with an ntap between the two, and the filtered sink is placed above the VDD rail with
+its own VSS rail, which a Metal3 riser on the left edge joins to the bottom one. C_F is the 25.8 um cmim unit that C_D uses ten
 times, with its bottom plate on VINT. Each translinear pair of the reset block (follower with the
 reset NMOS, diode with the reset PMOS) sits side by side in one orientation, the two gate filters
 are identical and side by side, and the reset devices sit in their own guard rings next to the IN
