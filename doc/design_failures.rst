@@ -285,11 +285,36 @@ the schematic at tt.
 
 - The gate filters' capacitors returned to VSS while the electrode moved with VCM. They now
   return to VCM, which gave -39 dB at 1 kHz.
-- VCM itself followed VDD by 0.30 V/V at 1 kHz. The rebuilt mid-rail block (two 22 MOhm and
-  60 pF sections, a PMOS follower whose drain node sits on VSS) brings that to 0.004 to
-  0.010 V/V, which gave -54 dB at tt.
+- VCM itself followed VDD by 0.30 V/V at 1 kHz. The rebuilt mid-rail block (a PMOS follower
+  whose drain node sits on VSS, behind 22 MOhm and 60 pF sections) brought that to 0.004 to
+  0.010 V/V with two sections, which gave -54 dB at tt with no DC input but only -57 dB at
+  ss_cold with -10 nA, where the source device conducts and its body effect turns VCM's
+  movement into current. A third section brings VCM/VDD to 0.0004 to 0.0009 V/V at 1 kHz.
 - The source device xmn and the level-shift follower xmf, both 1 um long with their drains on
   VDD, change their sub-threshold current with the supply through drain-induced barrier
   lowering. Giving only xmn's drain a quiet supply halved VINT's ripple. Both devices, and the
-  replica xmrep that must match xmf, are now 4 um long at the same W/L ratio of 13:1, which gave
-  -61 to -68 dB at 1 kHz at the four corners (``signoff sim ... psrr --schematic``, 2026-12-21).
+  replica xmrep that must match xmf, are now 8 um long at the same W/L ratio of 13:1. Lengths of
+  4 and 16 um left -57.3 and -59.8 dB at -10 nA with two filter sections.
+
+With all three parts the 1 kHz figure is -64 to -89 dB at the four corners with -10, 0 and
++10 nA of DC input (``signoff sim ... psrr --schematic``, 2026-12-21). At 100 kHz ota_int's own
+tail current was the remaining path (next two entries).
+
+Integrator bias filtered against VDD
+------------------------------------
+
+The first fix for the integrator's supply rejection filtered the gate line of ota_int's PMOS
+sources against VDD (1 MOhm of rppd and a 4.6 pF PMOS capacitor). (OUT - VCM)/VDD at 100 kHz fell
+from -57.5 dB to -37.1 dB at ss_hot, because the resistor's substrate capacitance ties its body to
+VSS, so the filtered node moved 2.5 % of the ripple against VDD. The filter now sits on an NMOS
+copy of IBIAS, referred to VSS, which feeds a PMOS diode for the sources (``psrr``, ss_hot,
+schematic, 2026-12-21).
+
+Noise of the bias filter
+------------------------
+
+With the sink at L = 2 um, the 2 MOhm filter resistor's noise, passed by the sink's transconductance
+into the tail and through the input pair's gate capacitance into IN, added 25 fA/rtHz at the
+input, and the input noise with no DC rose from 74.2 to 76.3 fA/rtHz at ss_hot. The sink and its
+NMOS diode now run at L = 8 um, which lowers their gm per amp, and the figure is 72.6 fA/rtHz
+(``noise``, ss_hot, schematic, 2026-12-21).
