@@ -32,16 +32,18 @@ xbl1 bld VINT tailbl VDD sg13_hv_pmos w=4u l=2u
 xbl2 VSS VREFL tailbl VDD sg13_hv_pmos w=4u l=2u
 xbln1 bld bld VSS VSS sg13_hv_nmos w=2u l=4u
 xbln2 gaten bld VSS VSS sg13_hv_nmos w=1u l=4u     ; 10 nA into 30 p
+xbll bld nbias VSS VSS sg13_hv_nmos w=0.5u l=40u    ; 2.5 nA, so the diode's junction leakage never reaches the precharge mirror
 
 * boost, high side pushes the gates up
 xbh1 bhd VINT tailbh VSS sg13_hv_nmos w=4u l=2u
 xbh2 VDD VREFH tailbh VSS sg13_hv_nmos w=4u l=2u
 xbhp1 bhd bhd VDD VDD sg13_hv_pmos w=2u l=4u
 xbhp2 gaten bhd VDD VDD sg13_hv_pmos w=1u l=4u     ; 10 nA into 30 p
+xbhl bhd IBIAS VDD VDD sg13_hv_pmos w=0.5u l=40u    ; 2.5 nA, the same on the high side
 
 * quiescent replica of the follower, source at mid-rail
 xprep qrep IBIAS VDD VDD sg13_hv_pmos w=1u l=10u         ; 20 nA, half the level shift's, centres the window
-xmrep qrep qrep VCM VSS sg13_hv_nmos w=52u l=1u          ; copy of xmf
+xmrep qrep qrep VCM VSS sg13_hv_nmos w=52u l=2u          ; copy of xmf
 
 * window comparator, gate below the replica
 xwl1 wld gaten wls VSS sg13_hv_nmos w=1u l=2u m=24      ; 24:1 trips at n UT ln 24, about 100 mV at tt
@@ -57,17 +59,17 @@ xwht whs nbias VSS VSS sg13_hv_nmos w=1u l=10u
 xwhp1 whd whd VDD VDD sg13_hv_pmos w=1u l=4u
 xwhp2 who whd VDD VDD sg13_hv_pmos w=1u l=4u
 
-* gate precharge, 400 nA towards the window
-xpup pud bhd VDD VDD sg13_hv_pmos w=2u l=4u m=20
+* gate precharge, 20 times the boost on the same side
+xpup pud bhd VDD VDD sg13_hv_pmos w=1u l=4u m=40      ; flows only while the high boost is on
 xpus gaten wlo pud VDD sg13_hv_pmos w=1u l=10u           ; on while the gate is below the window, long for the DC solution
 xhin whon who VDD VDD sg13_hv_pmos w=1u l=1u             ; inverts the high-side output
 xhinn whon who hsink VSS sg13_hv_nmos w=1u l=1u
 xhins hsink nbias VSS VSS sg13_hv_nmos w=1u l=10u        ; starves the inverter while the bias is off
 xpds gaten whon pdd VSS sg13_hv_nmos w=1u l=10u          ; on while the gate is above the window
-xpdn pdd bld VSS VSS sg13_hv_nmos w=2u l=4u m=20
+xpdn pdd bld VSS VSS sg13_hv_nmos w=1u l=4u m=40      ; flows only while the low boost is on
 
 * class-AB level shift, Iq = 40 nA / 13
-xmf VDD gaten shift VSS sg13_hv_nmos w=52u l=1u    ; follower, 13 times xmn
+xmf VDD gaten shift VSS sg13_hv_nmos w=52u l=2u    ; follower, 13 times xmn, as long
 xmpd gatep gatep shift shift sg13_hv_pmos w=13u l=4u ; diode, 13 times xmp
 
 * gate filters, 16 kHz
@@ -77,6 +79,6 @@ xrgp gatep gp VSS rppd w=0.5u l=1920u b=0
 xcgp gp VCM cap_cmim w=81u l=81u
 
 * reset devices at the electrode, sources at IN
-xmn VDD gn IN VSS sg13_hv_nmos w=4u l=1u         ; sources current into IN
+xmn VDD gn IN VSS sg13_hv_nmos w=4u l=2u         ; sources current into IN, 2 um long to keep VDD off its drain current
 xmp VSS gp IN IN sg13_hv_pmos w=1u l=4u          ; sinks current from IN
 .ends

@@ -144,12 +144,12 @@ def draw(sheet, labels=True):
 
     # floorplan: reset band, channel B, capacitors, channel A, bias and loop filter band
     width = 292.0                              # attenuator, two gate filters, risers, xcz and the trunks
-    caps_bottom = 40.0                         # a 30 um reset band and eight tracks of channel B
+    caps_bottom = 40.0                         # a 30 um reset band and seven tracks of channel B
     caps_top = caps_bottom + 2 * (57.5 + MIM_PLATE)
     band_top = caps_top + 48.0                 # six tracks of channel A and the 41 um loop filter
     height = band_top + RAIL
     track_b = {name: caps_bottom - 2.2 - step for step, name in
-               enumerate(["gn", "gp", "vss", "gaten", "gatep", "qrep", "vcm", "vdd"])}
+               enumerate(["gn", "gp", "gaten", "gatep", "qrep", "vcm", "vdd"])}
     track_a = {name: caps_top + 1.4 + step for step, name in
                enumerate(["gaten", "tap", "gatep", "qrep", "vcm", "vss"])}
     vdd_trunk, vss_trunk = width - 4.4, width - 1.4
@@ -209,11 +209,11 @@ def draw(sheet, labels=True):
         pen.vwire("Metal2", near[0], near[1], exit_y)
         pen.hwire("Metal2", near[0], exit_x, exit_y)
 
-        # bottom plates to VSS, far end up to channel A
-        pen.rect("Metal5", plate + 40, track_b["vss"] - 0.4, plate + 42, caps_bottom + 0.6)
-        sheet.via(cell, "Metal2", "Metal5", plate + 41, track_b["vss"], 2, 2)
+        # bottom plates to VCM, far end up to channel A
+        pen.rect("Metal5", plate + 40, track_b["vcm"] - 0.4, plate + 42, caps_bottom + 0.6)
+        sheet.via(cell, "Metal2", "Metal5", plate + 41, track_b["vcm"], 2, 2)
         sheet.stack(cell, "Metal1", "Metal3", *far, size=WIRE)
-        return {"near": near, "far": far, "vss": plate + 41}
+        return {"near": near, "far": far, "vcm": plate + 41}
 
     filter_n = gate_filter(att_x + 15.0)
     filter_p = gate_filter(att_x + 15.0 + serpentine_width(16) + 1.6 + 57.5 + MIM_PLATE + 1.0)
@@ -238,7 +238,7 @@ def draw(sheet, labels=True):
     sheet.ring(cell, "ptap1", 1.4, 2.2, 16.08, 18.7)     # bottom bar on the VSS rail
     sheet.ring(cell, "ntap1", 3.9, 10.0, 13.58, 16.0)    # xmp's well, on IN through its source
     ring_right, well_bottom = 15.58, 10.5
-    xmn = nmos(pen, 4, 1, 1, 11.9, 4.5)
+    xmn = nmos(pen, 4, 2, 1, 10.9, 4.5)
     xmp = pmos(pen, 1, 4, 1, 6.4, 12.5)
     pen.extend([xmp.strips[0]], well_bottom)
     sheet.stack(cell, "Metal1", "Metal2", xmp.x(1), 13.0, size=WIRE)
@@ -252,23 +252,22 @@ def draw(sheet, labels=True):
     pen.vwire("Metal2", 5.0, electrode_y, well_bottom)
     sheet.stack(cell, "Metal1", "Metal2", 5.0, well_bottom, size=WIRE)
 
-    # reset gates from the filters, capacitor plates to the ring
-    pen.riser(12.74, xmn.gate_y, track_b["gn"], "Metal1")
-    pen.hwire("Metal2", 12.74, filter_n["near"][0], track_b["gn"])
+    # reset gates from the filters
+    pen.riser(xmn.finger(0), xmn.gate_y, track_b["gn"], "Metal1")
+    pen.hwire("Metal2", xmn.finger(0), filter_n["near"][0], track_b["gn"])
     pen.riser(7.5, xmp.gate_y, track_b["gp"], "Metal1")
     pen.hwire("Metal2", 7.5, filter_p["near"][0], track_b["gp"])
     pen.vwire("Metal2", filter_p["near"][0], track_b["gp"], track_b["gn"])
-    pen.riser(3.0, 18.2, track_b["vss"], "Metal1")
-    pen.hwire("Metal2", 3.0, filter_p["vss"], track_b["vss"])
 
     # level shift: follower beside xmn, diode beside xmp
     row_y = 4.5
-    xmf = nmos(pen, 4, 1, 13, 18.0, row_y)
+    xmf = nmos(pen, 4, 2, 13, 18.0, row_y)
     sheet.stack(cell, "Metal1", "Metal2", xmn.x(1), 7.5, size=WIRE)
     pen.strap(xmf.drains, 7.5, left=xmn.x(1))
     pen.riser(16.8, 7.5, track_b["vdd"])
-    pen.bus(xmf.sources, row_y - 0.6, row_y - 0.2, right=37.05)
-    pen.riser(36.9, row_y - 0.4, 15.5, "Metal1", "Metal1")
+    shift_x = xmf.right + 0.66
+    pen.bus(xmf.sources, row_y - 0.6, row_y - 0.2, right=shift_x + 0.15)
+    pen.riser(shift_x, row_y - 0.4, 15.5, "Metal1", "Metal1")
     pen.riser(20.0, xmf.gate_y, track_b["gaten"], "Metal1")
 
     xmpd = pmos(pen, 1, 4, 13, 18.5, 12.5, gate="bottom")
@@ -282,7 +281,7 @@ def draw(sheet, labels=True):
     pen.riser(77.0, 13.0, track_b["gatep"])
 
     # place the replica beside the follower
-    xmrep = nmos(pen, 4, 1, 13, 37.6, row_y)
+    xmrep = nmos(pen, 4, 2, 13, xmf.right + 1.36, row_y)
     oxide_over(pen, [xmf, xmrep])
     replica_x = xmrep.right + 0.76
     vcm_riser = replica_x + 1.2
@@ -300,7 +299,7 @@ def draw(sheet, labels=True):
     pen.hwire("Metal3", vcm_riser, vcm_pin, 0.6)
 
     # plan the precharge group: source arrays, switches, low and high comparators, inverter
-    nbias_x, ibias_x = 88.6, 89.4       # bias risers pass between filter_n's plate and filter_p's resistor
+    bld_x, bhd_x, nbias_x = 88.6, 89.4, 90.2       # risers pass between filter_n's plate and filter_p's resistor
     pdd_x, pud_x, switch_x = 143.6, 144.4, 145.2
     qrep_x = 148.0
     low_x, high_x, inverter_x = 149.6, 215.0, 280.5
@@ -310,23 +309,23 @@ def draw(sheet, labels=True):
     tail_y, input_y, pmos_y, mirror_y = 3.4, 7.0, 14.2, 27.0
 
     # tie the PMOS well to channel B's VDD track
-    pen.rect("NWell", nbias_x, well_bottom_y, inverter_x + 2.9, well_top_y)
-    vdd_tap = pen.tap("ntap1", nbias_x + 0.4, 29.4, inverter_x + 2.5, 30.4)
+    pen.rect("NWell", bld_x, well_bottom_y, inverter_x + 2.9, well_top_y)
+    vdd_tap = pen.tap("ntap1", bld_x + 0.4, 29.4, inverter_x + 2.5, 30.4)
     for x in range(95, int(inverter_x), 20):
         pen.rect("Metal1", x - 0.2, vdd_tap[3] - 0.1, x + 0.2, track_b["vdd"] + 0.2)
         sheet.stack(cell, "Metal1", "Metal2", x, track_b["vdd"], size=WIRE)
 
-    # draw xpdn and xpup as four rows of five 1/10 um units, gates on a spine at the left
+    # draw xpdn and xpup as four rows of ten 1/4 um units, gates on a spine at the left
     def array(kind, x, y):
-        units = [Mos(pen, kind, 1, 10, 5, x, y + 2.4 * k) for k in range(4)]
+        units = [Mos(pen, kind, 1, 4, 10, x, y + 2.4 * k) for k in range(4)]
         pen.rect("Metal1", x - 1.3, units[0].gate[1], x - 0.5, units[-1].gate[3])
         for unit in units:
             pen.rect("Metal1", x - 1.3, unit.gate[1], unit.gate[2], unit.gate[3])
             pen.bus(unit.sources, unit.bottom - 0.6, unit.bottom - 0.2, right=unit.right + 1.3)
         return units
 
-    xpdn = array("nmosHV", nbias_x + 0.9, tail_y)
-    xpup = array("pmosHV", ibias_x + 0.9, pmos_y)
+    xpdn = array("nmosHV", bld_x + 0.9, tail_y)
+    xpup = array("pmosHV", bhd_x + 0.9, pmos_y)
 
     # join the array sources to the rail and the well tap
     pen.rect("Metal1", xpdn[0].right + 0.5, RAIL - 0.1, xpdn[0].right + 1.3, xpdn[-1].bottom - 0.2)
@@ -439,7 +438,7 @@ def draw(sheet, labels=True):
     pen.hwire("Metal2", 20.0, risers["gaten"], track_b["gaten"])
     pen.hwire("Metal2", 77.0, risers["gatep"], track_b["gatep"])
     pen.hwire("Metal2", replica_x, risers["qrep"], track_b["qrep"])
-    pen.hwire("Metal2", vcm_riser, risers["vcm"], track_b["vcm"])
+    pen.hwire("Metal2", filter_n["vcm"], risers["vcm"], track_b["vcm"])
     for name, x in risers.items():
         pen.riser(x, track_b[name], track_a[name])
 
@@ -525,7 +524,6 @@ def draw(sheet, labels=True):
             rows.append([pmos(pen, 1, 10, 1, bias_x, y), pmos(pen, 1, 5, 1, bias_x + 93.42, y)])
         else:
             rows.append([pmos(pen, 1, 10, 1 if k == 7 else 10, bias_x, y)])
-    oxide_over(pen, [unit for row in rows for unit in row])
     xpbl, xptf = rows[0]
     xprep = rows[7][0]
     ibias_spine = pen.rect("Metal1", bias_x - 1.3, xprep.gate[1], bias_x - 0.5, rows[0][0].gate[3])
@@ -545,9 +543,22 @@ def draw(sheet, labels=True):
     pen.hwire("Metal2", WIRE / 2, bias_x - 0.9, ibias_y)
     sheet.stack(cell, "Metal1", "Metal2", bias_x - 0.9, ibias_y, size=WIRE)
 
-    # take IBIAS down to xpup
-    gate_to(pen, xprep, ibias_x + 0.2)
-    pen.riser(ibias_x, xpup[-1].gate_y, xprep.gate_y, "Metal1", "Metal1")
+    # bleed of the high boost's diode under the last row, source on the well tap
+    xbhl = pmos(pen, 0.5, 40, 1, bias_x + 2.0, band_top - 20.9)
+    oxide_over(pen, [unit for row in rows for unit in row] + [xbhl])
+    pen.extend([xbhl.strips[0]], band_top - 22.5)
+    pen.rect("Metal1", ibias_spine[0], xbhl.gate[1], ibias_spine[2], xprep.gate[3])
+    pen.rect("Metal1", ibias_spine[0], xbhl.gate[1], xbhl.gate[2], xbhl.gate[3])
+
+    # take bhd down to xpup along Metal4 and the first riser
+    high_y = band_top - 6.0
+    for x in (boost_x + 14.8, bhd_x):
+        sheet.stack(cell, "Metal3", "Metal4", x, high_y, size=WIRE)
+    pen.hwire("Metal4", boost_x + 14.8, bhd_x, high_y)
+    pen.riser(bhd_x, xpup[-1].gate_y, high_y, "Metal1", "Metal3")
+    sheet.stack(cell, "Metal1", "Metal2", xbhl.x(1), xbhl.middle, size=WIRE)
+    pen.hwire("Metal2", xbhl.x(1), bhd_x, xbhl.middle)
+    sheet.stack(cell, "Metal2", "Metal3", bhd_x, xbhl.middle, size=WIRE)
 
     # tail of the low boost pair
     tail_x = (xbl1.strips[1][2] + xbl2.strips[0][0]) / 2
@@ -561,11 +572,12 @@ def draw(sheet, labels=True):
     xnref = nmos(pen, 1, 10, 10, bias_x, band_top - 27.0)
     xnbh = nmos(pen, 1, 10, 1, bias_x, band_top - 29.4)
     xnf = nmos(pen, 1, 10, 2, bias_x + 83.04, band_top - 29.4)
-    oxide_over(pen, [xnref, xnbh, xnf])
+    xbll = nmos(pen, 0.5, 40, 1, bias_x + 12.0, band_top - 28.9)    # top and gate bar level with xnbh
+    oxide_over(pen, [xnref, xnbh, xnf, xbll])
     pen.tap("ptap1", bias_x - 1.3, band_top - 31.3, bias_x + 104.1, band_top - 30.3)
     pen.rect("Metal1", bias_x - 1.3, band_top - 31.2, bias_x - 0.5, band_top - 24.1)
     nbias_spine = pen.rect("Metal1", bias_x + 104.6, xnbh.gate[1], bias_x + 105.4, xnref.gate[3])
-    for row in ([xnref], [xnbh, xnf]):
+    for row in ([xnref], [xnbh, xbll, xnf]):
         pen.bus([s for unit in row for s in unit.sources], row[0].bottom - 0.6, row[0].bottom - 0.2,
                 left=bias_x - 1.3)
         pen.rect("Metal1", row[0].gate[0], row[0].gate[1], nbias_spine[2], row[0].gate[3])
@@ -577,8 +589,18 @@ def draw(sheet, labels=True):
     pen.riser(bias_x + 108.8, xnf.middle, track_a["gatep"])
     pen.riser(bias_x - 0.9, band_top - 30.8, track_a["vss"], "Metal1")
 
-    # take nbias down to xpdn
-    pen.riser(nbias_x, nbias_y, xnref.gate_y, "Metal1", "Metal1")
+    # take nbias down to the comparator tails
+    pen.riser(nbias_x, nbias_y, xnref.gate_y, "Metal3", "Metal1")
+
+    # take bld down to xpdn along Metal4 and the second riser, the bleed joining on the way
+    low_y = band_top - 8.0
+    for x in (xbl1.x(0), bld_x):
+        sheet.stack(cell, "Metal3", "Metal4", x, low_y, size=WIRE)
+    pen.hwire("Metal4", xbl1.x(0), bld_x, low_y)
+    pen.riser(bld_x, xpdn[-1].gate_y, low_y, "Metal1", "Metal3")
+    sheet.stack(cell, "Metal1", "Metal2", xbll.x(1), xbll.middle, size=WIRE)
+    pen.hwire("Metal2", xbll.x(1), bld_x, xbll.middle)
+    sheet.stack(cell, "Metal2", "Metal3", bld_x, xbll.middle, size=WIRE)
 
     # tail of the high boost pair
     sheet.stack(cell, "Metal1", "Metal2", xnbh.x(1), xnbh.middle, size=WIRE)
