@@ -45,15 +45,28 @@ The reset loop senses VINT through a 1/41 rppd attenuator, integrates the tap's 
 filter (a 40 nA PMOS pair whose output mirrors feed the gate node) and couples the tap straight to
 the gate node through a 20 pF capacitor, which is the proportional path. The gate node drives a
 source follower and a PMOS diode that set the quiescent current of the two sub-threshold reset
-devices at IN translinearly, and each gate has its own 1 MOhm and 10 pF filter near 16 kHz.
+devices at IN translinearly, and each gate has its own 1 MOhm and 10 pF filter near 16 kHz, its
+capacitor returned to VCM so that the gates follow the electrode when VCM moves. The reset NMOS, the
+follower and its replica are 2 um long, because at 1 um the supply reached IN through their drain
+conductance.
 
 The loop is too slow for large errors, so two mechanisms act outside its linear range. A boost
 adds 10 nA into the gate node while VINT is outside 0.2 VDD to 0.8 VDD. A window comparator
 compares the gate node with a replica of the follower at VCM (half the follower's current, which
-centres the window on the gate levels of -10 and +10 nA) and switches a 400 nA source onto the
-gate node while it is outside about n U_T ln 24 (77 to 126 mV over the corners) on either side. The
-precharge depends only on that state, so a supply ramp of any length, an enable toggle or a lost
-gate all start it, and it keeps IN within about 0.15 V of VCM while it runs.
+centres the window on the gate levels of -10 and +10 nA) and precharges the gate node while it is
+outside about n U_T ln 24 (77 to 126 mV over the corners). The precharge sources mirror the boost
+diodes 20 times, so the precharge only pushes in the boost's direction and only while VINT is
+outside its window. Inside that window the loop alone holds the gate, which must lie beyond the
+comparator's window above about 24 nA of DC input. Each boost diode has a 2.5 nA bleed in
+parallel, because the diode's junction leakage (about 10 pA at 85 C), mirrored 20 times, would
+otherwise pull the gate off by several millivolts of loop-filter offset. A supply ramp of any
+length, an enable toggle or a lost gate all rail VINT, which starts the boost and with it the
+precharge.
+
+`benches/range.sp` checks the DC range. It prints |VINT - VCM| at the operating point for the
+bench's `idc` (vint_offset_mv) and the largest |VINT - VCM| while `idc` is swept over -30 to
++30 nA upwards (sweep_up_mv) and downwards (sweep_down_mv). Each sweep point starts from the one
+before, so a second solution with VINT railed would show in one direction only.
 
 ## Gain trim
 
@@ -87,7 +100,7 @@ are identical and side by side, and the reset devices sit in their own guard rin
 port.
 
 Magic extracts the core and netgen matches it (`signoff run signoff/intcore.toml`).
-`make extracted` merges the extraction's parallel fingers (598 MOS fingers into 57 devices, all
+`make extracted` merges the extraction's parallel fingers (640 MOS fingers into 59 devices, all
 wiring capacitance kept) so that the transients of the channel benches fit in CI, and both
 configurations simulate that netlist. The extracted coupling between IN and VINT is 2.1 fF
 (0.2 % of C_F), and IN carries 168 fF of wiring to ground, most of it the input pair's gate routes.
