@@ -69,7 +69,7 @@ xpds gaten whon pdd VSS sg13_hv_nmos w=1u l=10u          ; on while the gate is 
 xpdn pdd bld VSS VSS sg13_hv_nmos w=1u l=4u m=40      ; flows only while the low boost is on
 
 * class-AB level shift, Iq = 40 nA / 13
-xmf VDD gaten shift VSS sg13_hv_nmos w=52u l=4u    ; follower, 13 times xmn, as long
+xmf VDD gaten shift VSS sg13_hv_nmos w=52u l=4u    ; follower, 13 units of 4/4 um, long against drain-induced coupling from VDD
 xmpd gatep gatep shift shift sg13_hv_pmos w=13u l=4u ; diode, 13 times xmp
 
 * gate filters, 16 kHz
@@ -79,6 +79,7 @@ xrgp gatep gp VSS rppd w=0.5u l=1920u b=0
 xcgp gp VCM cap_cmim w=81u l=81u
 
 * reset devices at the electrode, sources at IN
-xmn VDD gn IN VSS sg13_hv_nmos w=4u l=4u         ; sources current into IN, 2 um long to keep VDD off its drain current
+xmnd VDD gn nsrc VSS sg13_hv_nmos w=8u l=4u   ; sources current into IN, four of the follower's units, two by two
+xmns nsrc gn IN VSS sg13_hv_nmos w=8u l=4u
 xmp VSS gp IN IN sg13_hv_pmos w=1u l=4u          ; sinks current from IN
 .ends
