@@ -23,10 +23,14 @@ is read from the three pins against VDD/2.
 
 The reset loop divides VINT towards VCM through ``rtop`` and ``rbot``. The tap drives the gate node
 through ``cz`` (the proportional path) and through a transconductor of ``gm_filter`` that limits at
-``if_max`` (the integral path). The boost adds ``ib`` while VINT is outside ``frac_low`` to
-``frac_high`` of the supply, and the precharge adds ``ipre`` while the gate is more than ``vwin``
-from ``vwin_centre``. The source's gate follows the gate node through ``rg`` and ``cg``, and the
-sink's through ``rg + rshift`` and ``cg``. The devices at IN then follow the class-AB law
+``if_max`` (the integral path). The low boost takes ``ib_low`` from the gate node through a
+logistic step of width ``width_low`` centred where VINT crosses ``frac_low`` of the supply, and the
+high boost adds ``ib_high`` above ``frac_high`` with ``width_high``. The precharge pushes
+``ipre_up`` towards the window while the gate is more than ``vwin`` below ``vwin_centre``, scaled
+by the high boost's step, and pulls ``ipre_down`` while it is more than ``vwin`` above, scaled by
+the low boost's step, as the cell's precharge mirrors the boost diodes. The source's gate follows
+the gate node through ``rg`` and ``cg``, and the sink's through ``rg + rshift`` and ``cg``, both
+capacitors returned to VCM. The devices at IN then follow the class-AB law
 
     I(into IN) = iq (exp((V_gn - vq) / (n_source U_T) - V_IN / U_T) - exp((V_IN - V_gp + vq) / (n_sink U_T)))
 
@@ -41,8 +45,8 @@ draws ``idd``. EN scales every current and transconductance through a smooth ste
 What the model leaves out
 -------------------------
 
-The model carries no noise, no supply rejection, no mismatch, and none of the vcm block's start-up
-filter or its timed bypass. EN is a smooth gate on every current, not the bias block's wake-up,
+The model carries no noise, no supply rejection, no mismatch, and none of the vcm block's filter
+or its start-up precharge. EN is a smooth gate on every current, not the bias block's wake-up,
 and a supply ramp is not modelled beyond the currents' dependence on VDD. Use the transistor
 benches for those figures.
 
@@ -68,9 +72,14 @@ and then runs the transistor channel and the model with the same fixture.
    * - ``swing`` (both amplifiers driven 50 mV past either side)
      - ``vlow_int``, ``vhigh_int``, ``vlow_diff``, ``vhigh_diff``
    * - ``reset`` (the core closed as in the channel, the electrode current ramped from +10 to -10 nA)
-     - ``iq``, ``n_source``, ``n_sink``, ``vq``, ``vwin_centre``, ``frac_low``, ``frac_high``,
-       ``vcm_offset``, and the reset bias current, from which ``ib``, ``ipre``, ``if_max``,
-       ``gm_filter`` and ``rshift`` follow by the cell's mirror ratios
+     - ``iq``, ``n_source``, ``n_sink``, ``vq``, ``vwin_centre``, ``vcm_offset``, and the reset
+       bias current, from which ``if_max``, ``gm_filter`` and ``rshift`` follow by the cell's
+       mirror ratios
+   * - ``boost`` (the reset block's VINT input swept from mid-supply to either rail, the gate node
+       held at the replica and 0.3 V below and above it)
+     - ``ib_low``, ``frac_low``, ``width_low``, ``ib_high``, ``frac_high``, ``width_high`` from the
+       sweep at the replica (the loop filter's output on each side of VCM taken out as a plateau, each
+       side's median), and ``ipre_up`` and ``ipre_down`` from the difference the held offsets make
 
 ``vwin`` is 1.3 U_T ln 24, the comparator's trip point. The bench prints the model's and the
 transistors' 100 kHz gain and their difference (row ``model``), the model's own gain (row

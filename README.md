@@ -2,8 +2,8 @@
 
 abbintdiff is the continuous-time current front end of one microelectrode impedance channel of a
 cell-counting chip, in IHP SG13G2 (sg13_hv MOS, rppd, cap_cmim) on a 3.0 to 3.6 V supply from
--40 to 85 C. It holds the electrode at mid-rail, integrates the electrode current on C_F = 1 pF
-and differentiates the integrator output with C_D = 10 pF into R_FD = 100 kOhm, so OUT is
+-40 to 85 C. It holds the electrode at VCM, integrates the electrode current on C_F = 1 pF and
+differentiates the integrator output with C_D = 10 pF into R_FD = 100 kOhm, so OUT is
 VCM + 1 MOhm x i_in from 2 kHz to beyond 1 MHz. A continuous sub-threshold active-reset loop
 returns up to +-10 nA of electrode DC current, so the integrator needs no reset switch.
 
@@ -15,29 +15,49 @@ returns up to +-10 nA of electrode DC current, so the integrator needs no reset 
                  v                                                                  |
  sensor   IN ----+----------[ C_F 1p ]----------+                                   |
 i_s || 5p        |                              |                                   |
-                 +---(-)                        |                                   |
+ to VCM          +---(-)                        |                                   |
                       ota_int ------------------+-- VINT --+------------------------+
-        VCMF ----(+)                                       |
+         VCM ----(+)                                       |
                                                        [ C_D 10p ]
                                                            |      +--[ R_FD 100k, trim ]--+
                                                            +------+--[ C_FD 0.9p ]--------+
                                                            +---(-)                        |
                                                                 ota_diff -----------------+-- OUT
                                             VCM -----------(+)
- IREF -> bias (cascoded mirrors) -> every block    VDD/2 rppd divider -> vcm buffer -> VCM, VCMF
+ IREF -> bias (cascoded mirrors) -> every block    VDD/2 rppd divider -> 3 RC sections -> VCM buffer
 ```
 
 ## Pins
 
 | pin | direction | function |
 |---|---|---|
-| IN | input | electrode, held at VCMF by the integrator |
+| IN | input | electrode, held at VCM by the integrator |
 | OUT | output | VCM + 1 MOhm x i_in, drives 10 pF |
-| VCM | output | buffered mid-rail for the counter electrode and the next stage |
+| VCM | output | buffered mid-rail for the counter electrode (the sensor's return) and the next stage |
 | IREF | input | 10 uA reference current, sunk by the IP |
 | EN | input | high: on; low: every branch off and IREF held low |
 | TRIM2, TRIM1, TRIM0 | input | static gain trim, R_FD = 85.6 kOhm + 3.6 kOhm x code, code 4 (100 kOhm) when the pins are open |
 | VDD, VSS | supply | 3.0 to 3.6 V |
+
+The electrode, the sensor's return and both amplifiers' non-inverting inputs sit on the one node
+VCM, so VCM's noise and ripple appear across the sensor only through IN's own capacitance to
+ground. Return the counter electrode to the VCM pin and reference the next stage to it.
+
+## Mid-rail
+
+A 1.2 MOhm rppd divider sets VDD/2. A replica servo with a PMOS input pair holds a one-twentieth
+replica of the output follower at the divider's tap, and its output reaches the follower's gate
+through three RC sections of 22 MOhm and 60 pF (120 Hz each), so VCM follows VDD by less than
+0.001 V/V at 1 kHz. The output follower is a PMOS with its body on VCM whose drain node, shunt
+device and compensation capacitor all sit on VSS, so the supply does not reach its gate-source
+voltage. At 100 kHz VCM follows VDD by about 2e-4 V/V.
+
+The filter would take milliseconds to follow a supply ramp, so a window comparator compares the
+filter's output with the servo's output, each shifted up by an alike PMOS follower, and switches
+40 uA onto every filter capacitor while the two differ by more than about n U_T ln 24. A second
+comparator shorts the sink's bias filter while it lags its reference. Both act on the state of the
+filters, not on a timer, so a supply ramp of any length and every EN rising start them, and VCM is
+within 0.15 V of VDD/2 a few microseconds after EN rises (row `vcm_wake`).
 
 ## Reset loop and acquisition
 
@@ -46,36 +66,32 @@ filter (a 40 nA PMOS pair whose output mirrors feed the gate node) and couples t
 the gate node through a 20 pF capacitor, which is the proportional path. The gate node drives a
 source follower and a PMOS diode that set the quiescent current of the two sub-threshold reset
 devices at IN translinearly, and each gate has its own 1 MOhm and 10 pF filter near 16 kHz, its
-capacitor returned to VCM so that the gates follow the electrode when VCM moves. The reset NMOS, the
-follower and its replica are 2 um long, because at 1 um the supply reached IN through their drain
-conductance.
+capacitor returned to VCM so that the gates follow the electrode when VCM moves. The source device
+is four of the follower's 4/4 um units, two in parallel and two in series, and the follower and its
+replica are 4 um long, because shorter devices let the supply on their drains move their
+sub-threshold current.
 
 The loop is too slow for large errors, so two mechanisms act outside its linear range. A boost
 adds 10 nA into the gate node while VINT is outside 0.2 VDD to 0.8 VDD. A window comparator
 compares the gate node with a replica of the follower at VCM (half the follower's current, which
 centres the window on the gate levels of -10 and +10 nA) and precharges the gate node while it is
 outside about n U_T ln 24 (77 to 126 mV over the corners). The precharge sources mirror the boost
-diodes 20 times, so the precharge only pushes in the boost's direction and only while VINT is
-outside its window. Inside that window the loop alone holds the gate, which must lie beyond the
-comparator's window above about 24 nA of DC input. Each boost diode has a 2.5 nA bleed in
-parallel, because the diode's junction leakage (about 10 pA at 85 C), mirrored 20 times, would
-otherwise pull the gate off by several millivolts of loop-filter offset. A supply ramp of any
-length, an enable toggle or a lost gate all rail VINT, which starts the boost and with it the
-precharge.
-
-`benches/range.sp` checks the DC range. It prints |VINT - VCM| at the operating point for the
-bench's `idc` (vint_offset_mv) and the largest |VINT - VCM| while `idc` is swept over -30 to
-+30 nA upwards (sweep_up_mv) and downwards (sweep_down_mv). Each sweep point starts from the one
-before, so a second solution with VINT railed would show in one direction only.
+diodes 20 times, so the precharge pushes only in the boost's direction and only while VINT is
+outside its window. Inside that window the loop alone holds the gate, which lies beyond the
+comparator's window above about 24 nA of DC input, so the channel holds +-30 nA (row
+`dc_range`). Each boost diode has a 2.5 nA bleed in parallel, because the diode's junction leakage
+mirrored 20 times would otherwise offset the gate node. A supply ramp of any length, an enable
+toggle or a lost gate all rail VINT, which starts the boost and with it the precharge. During the
+first 70 us after a fast supply ramp IN can dip up to about 0.3 V below VCM while the gate node is
+brought up.
 
 ## Gain trim
 
 R_FD is split into a fixed 85.1 kOhm and segments of 3.6, 7.2 and 14.4 kOhm at the summing node,
 each shorted by a PMOS switch (its body at VCM) while its pin is low. The 3.6 kOhm step puts the
-best code within 2.3 % of 1 MOhm at every corner (row trim_best, 0.977 to 1.004 MOhm in the
-clean-clone sign-off of 2026-12-21), and code 7 still reaches 0.977 MOhm where rppd is
-lowest (ff_cold). Each pin carries a 100 nA pull to code 4, mirrored from ota_diff's bias, so open
-pins give the default gain and the pulls are off with EN low.
+best code within 2.3 % of 1 MOhm at every corner (row trim_best), and code 7 still reaches
+0.977 MOhm where rppd is lowest (ff_cold). Each pin carries a 100 nA pull to code 4, mirrored from
+ota_diff's bias, so open pins give the default gain and the pulls are off with EN low.
 
 A pin never drives a switch gate directly. Each pin feeds an inverter on VDD, and that inverter
 drives a second one that runs from VCM, so a switch gate sits at VSS while its pin is low and at
@@ -84,26 +100,36 @@ off switch its overlap capacitance would put that ripple on the resistor taps.
 
 ## Supply rejection
 
-(OUT - VCM)/VDD must stay below -60 dB at 1 kHz and 100 kHz (bench `psrr`). IN, the sensor's
-return and both amplifiers' + inputs sit on VCM, so what remains is each amplifier's own coupling.
-In ota_int, any change of the tail current moves TAIL, and the input pair's 2.2 pF of gate
-capacitance to IN passes that change through C_F to VINT, which the differentiator then raises with
-frequency. The tail current follows VDD through the tail's own output conductance and through IREF,
-whose source has a finite resistance. ota_int therefore cascodes its tail and feeds its PMOS
-sources from a PMOS diode at 40 uA, which an NMOS copy of IBIAS sinks. The copy's gate is filtered
-near 16 kHz by 2 MOhm and a 5 pF NMOS capacitor, both referred to VSS, where the resistor's substrate
-capacitance does no harm. The filter's own noise is kept below the bias noise it removes by running
-the sink at L = 8 um.
+(OUT - VCM)/VDD is held below -60 dB at 1 kHz and 100 kHz at every corner with -10, 0 and +10 nA
+(bench `psrr`). With IN and the sensor's return on VCM, three paths were left, and each has its
+fix:
+
+| path | fix |
+|---|---|
+| VCM itself follows VDD, and the reset devices' body effect turns that into electrode current | three filter sections and the PMOS follower above |
+| the supply on the drains of the reset source and the follower moves their sub-threshold currents | 8 um of series length in the source device, 4 um in the follower and its replica |
+| ota_int's tail current follows VDD, and the input pair's 2.2 pF to IN passes TAIL's movement through C_F | a cascoded tail fed from a PMOS diode at 40 uA, which an NMOS copy of IBIAS filtered near 16 kHz against VSS sinks |
+
+The bench drives IREF from 10 uA with 10 MOhm in parallel to VDD, so the reference current itself
+moves 1 % per volt of supply. `doc/design_failures.rst` gives the steps that found each path.
+
+## Operating point
+
+Every bench finds its operating point by Newton, gmin or source stepping at every corner and
+mismatch sample, and the configurations switch ngspice's transient fallback off, so a failed
+operating point fails its run. No nodeset is needed. The parts that defeated gmin stepping were a
+timed start-up switch in the mid-rail and the reset precharge driven from an always-on source.
 
 ## Model
 
 `model/abbintdiff.va` is a Verilog-A model of the whole channel with the IP's ports, compiled by
 OpenVAF (`make model`). The `model` bench fits it at each corner from block runs of the same
 netlists (the core's passives as extracted, the differentiator's network at every code, both
-amplifiers open loop, their output ranges, and the reset devices' class-AB law from a slow ramp of
-the electrode current) and compares it with the transistors on the 100 kHz gain and on the
-settling after a 10 nA step. `doc/model.rst` gives its equations and fit, and
-`doc/model_records.rst` the long records made on it.
+amplifiers open loop, their output ranges, the reset devices' class-AB law from a slow ramp of the
+electrode current, and both boosts and precharges from sweeps of VINT with the gate node held) and
+compares it with the transistors on the 100 kHz gain and on the settling after a 10 nA step.
+`doc/model.rst` gives its equations and fit, and `doc/model_records.rst` the long records made on
+it.
 
 ## The drawn core
 
@@ -113,17 +139,15 @@ intcore (ota_int, C_F and the reset block) is drawn by `layout/intcore.py` from 
 (AB, BA, BA, AB) with dummies at the row ends, inside an ntap ring on its tail and a ptap ring on
 VSS. The mirror pair is interleaved with dummies. The tail's cascodes sit in their own row under
 the bias row, with an ntap between the two, and the filtered sink is placed above the VDD rail with
-its own VSS rail, which a Metal3 riser on the left edge joins to the bottom one. C_F is the 25.8 um cmim unit that C_D uses ten
-times, with its bottom plate on VINT. Each translinear pair of the reset block (follower with the
-reset NMOS, diode with the reset PMOS) sits side by side in one orientation, the two gate filters
-are identical and side by side, and the reset devices sit in their own guard rings next to the IN
-port.
+its own VSS rail, which a Metal3 riser on the left edge joins to the bottom one. C_F is the 25.8 um
+cmim unit that C_D uses ten times, with its bottom plate on VINT. Each translinear pair of the
+reset block (follower with the reset source device, diode with the reset sink) sits side by side in
+one orientation, the two gate filters are identical and side by side, and the reset devices sit in
+their own guard rings next to the IN port.
 
 Magic extracts the core and netgen matches it (`signoff run signoff/intcore.toml`).
-`make extracted` merges the extraction's parallel fingers (640 MOS fingers into 59 devices, all
-wiring capacitance kept) so that the transients of the channel benches fit in CI, and both
-configurations simulate that netlist. The extracted coupling between IN and VINT is 2.1 fF
-(0.2 % of C_F), and IN carries 168 fF of wiring to ground, most of it the input pair's gate routes.
+`make extracted` merges the extraction's parallel fingers (all wiring capacitance kept) so that the
+transients of the channel benches fit in CI, and both configurations simulate that netlist.
 
 ![intcore layout](doc/intcore.png)
 
