@@ -235,67 +235,89 @@ def draw(sheet, labels=True):
     sheet.stack(cell, "Metal2", "TopMetal1", tap_tab, track_a["tap"], size=WIRE)
 
     # reset devices, 1.5 um inside their rings to clear the oxide and well spacings
-    sheet.ring(cell, "ptap1", 1.4, 2.2, 16.08, 18.7)     # bottom bar on the VSS rail
-    sheet.ring(cell, "ntap1", 3.9, 10.0, 13.58, 16.0)    # xmp's well, on IN through its source
-    ring_right, well_bottom = 15.58, 10.5
-    xmn = nmos(pen, 4, 2, 1, 10.9, 4.5)
-    xmp = pmos(pen, 1, 4, 1, 6.4, 12.5)
+    row_a, row_b, diode_y = 4.5, 11.0, 19.5
+    sheet.ring(cell, "ptap1", 1.4, 2.2, 16.08, 25.7)     # bottom bar on the VSS rail
+    sheet.ring(cell, "ntap1", 3.9, 17.0, 13.58, 23.0)    # xmp's well, on IN through its source
+    ring_right, well_bottom = 15.58, 17.5
+    xmns = nmos(pen, 4, 4, 2, 4.4, row_a)
+    xmnd = nmos(pen, 4, 4, 2, 4.4, row_b, gate="bottom")
+    oxide_over(pen, [xmns, xmnd])
+    xmp = pmos(pen, 1, 4, 1, 6.4, diode_y)
     pen.extend([xmp.strips[0]], well_bottom)
-    sheet.stack(cell, "Metal1", "Metal2", xmp.x(1), 13.0, size=WIRE)
-    pen.hwire("Metal2", xmp.x(1), ring_right, 13.0)
-    sheet.stack(cell, "Metal1", "Metal2", ring_right, 13.0, size=WIRE)
+    sheet.stack(cell, "Metal1", "Metal2", xmp.x(1), diode_y + 0.5, size=WIRE)
+    pen.hwire("Metal2", xmp.x(1), ring_right, diode_y + 0.5)
+    sheet.stack(cell, "Metal1", "Metal2", ring_right, diode_y + 0.5, size=WIRE)
 
-    # electrode: both sources and the well of xmp
+    # tie the electrode to the outer sources of xmns and the well of xmp
     electrode_y = 5.5
-    sheet.stack(cell, "Metal1", "Metal2", xmn.x(0), electrode_y, size=WIRE)
-    pen.hwire("Metal2", WIRE / 2, xmn.x(0), electrode_y)
-    pen.vwire("Metal2", 5.0, electrode_y, well_bottom)
-    sheet.stack(cell, "Metal1", "Metal2", 5.0, well_bottom, size=WIRE)
+    pen.strap(xmns.sources, electrode_y, left=WIRE / 2)
+    pen.vwire("Metal2", xmns.x(0), electrode_y, well_bottom)
+    sheet.stack(cell, "Metal1", "Metal2", xmns.x(0), well_bottom, size=WIRE)
 
-    # reset gates from the filters
-    pen.riser(xmn.finger(0), xmn.gate_y, track_b["gn"], "Metal1")
-    pen.hwire("Metal2", xmn.finger(0), filter_n["near"][0], track_b["gn"])
+    # join the drain of xmns to both sources of xmnd
+    nsrc_y = 12.0
+    sheet.stack(cell, "Metal1", "Metal2", xmns.x(1), 7.0, size=WIRE)
+    pen.vwire("Metal2", xmns.x(1), 7.0, nsrc_y)
+    pen.hwire("Metal2", xmns.x(1), xmnd.x(2), nsrc_y)
+    sheet.stack(cell, "Metal1", "Metal2", xmnd.x(2), nsrc_y, size=WIRE)
+    pen.bus(xmnd.sources, xmnd.top + 0.2, xmnd.top + 0.6)
+
+    # join the pair's facing gate bars and take both reset gates to the filters
+    pen.rect("Metal1", xmns.gate[0], xmns.gate[1], xmns.gate[2], xmnd.gate[3])
+    gn_y = (xmns.gate[1] + xmnd.gate[3]) / 2
+    pen.riser(xmns.finger(1), gn_y, track_b["gn"], "Metal1")
+    pen.hwire("Metal2", xmns.finger(1), filter_n["near"][0], track_b["gn"])
     pen.riser(7.5, xmp.gate_y, track_b["gp"], "Metal1")
     pen.hwire("Metal2", 7.5, filter_p["near"][0], track_b["gp"])
     pen.vwire("Metal2", filter_p["near"][0], track_b["gp"], track_b["gn"])
 
-    # level shift: follower beside xmn, diode beside xmp
-    row_y = 4.5
-    xmf = nmos(pen, 4, 2, 13, 18.0, row_y)
-    sheet.stack(cell, "Metal1", "Metal2", xmn.x(1), 7.5, size=WIRE)
-    pen.strap(xmf.drains, 7.5, left=xmn.x(1))
-    pen.riser(16.8, 7.5, track_b["vdd"])
-    shift_x = xmf.right + 0.66
-    pen.bus(xmf.sources, row_y - 0.6, row_y - 0.2, right=shift_x + 0.15)
-    pen.riser(shift_x, row_y - 0.4, 15.5, "Metal1", "Metal1")
-    pen.riser(20.0, xmf.gate_y, track_b["gaten"], "Metal1")
+    # fold the follower into rows of 7 and 6 fingers beside the source pair
+    xmf = [nmos(pen, 4, 4, 7, 18.0, row_a), nmos(pen, 4, 4, 6, 18.0, row_b)]
+    vdd_x, supply_y = 16.8, 14.0
+    pen.strap(xmf[0].drains, 7.5, left=vdd_x)
+    pen.strap(xmf[1].drains, supply_y, left=xmnd.x(1))
+    sheet.stack(cell, "Metal1", "Metal2", xmnd.x(1), supply_y, size=WIRE)
+    pen.riser(vdd_x, 7.5, track_b["vdd"])
+    sheet.stack(cell, "Metal2", "Metal3", vdd_x, supply_y, size=WIRE)
+    shift_x = xmf[0].right + 0.66
+    for row in xmf:
+        pen.bus(row.sources, row.bottom - 0.6, row.bottom - 0.2, right=shift_x + 0.15)
+    pen.riser(20.0, xmf[0].gate_y, track_b["gaten"], "Metal1")
+    sheet.stack(cell, "Metal1", "Metal3", 20.0, xmf[1].gate_y, size=WIRE)
 
-    xmpd = pmos(pen, 1, 4, 13, 18.5, 12.5, gate="bottom")
-    pen.rect("NWell", 17.7, 11.6, 76.5, 16.4)
-    pen.tap("ntap1", 18.2, 15.0, 76.0, 16.0)
-    pen.extend(xmpd.sources, 15.1)
-    pen.strap(xmpd.drains, 13.0, right=77.2)
+    # place the diode above the follower, level with xmp
+    xmpd = pmos(pen, 1, 4, 13, 18.5, diode_y, gate="bottom")
+    well_tap = pen.tap("ntap1", 18.2, diode_y + 2.5, 76.0, diode_y + 3.5)
+    pen.rect("NWell", 17.7, diode_y - 0.9, 76.5, diode_y + 3.9)
+    pen.extend(xmpd.sources, well_tap[1] + 0.02)
+    pen.strap(xmpd.drains, diode_y + 0.5, right=77.2)
     gate_to(pen, xmpd, 77.2)
     sheet.stack(cell, "Metal1", "Metal2", 77.0, xmpd.gate_y, size=WIRE)
-    pen.rect("Metal2", 76.8, xmpd.gate_y - 0.1, 77.2, 13.2)
-    pen.riser(77.0, 13.0, track_b["gatep"])
+    pen.rect("Metal2", 76.8, xmpd.gate_y - 0.1, 77.2, diode_y + 0.7)
+    pen.riser(77.0, diode_y + 0.5, track_b["gatep"])
 
-    # place the replica beside the follower
-    xmrep = nmos(pen, 4, 2, 13, xmf.right + 1.36, row_y)
-    oxide_over(pen, [xmf, xmrep])
-    replica_x = xmrep.right + 0.76
+    # take both follower rows up to the diode's sources and well
+    pen.riser(shift_x, row_a - 0.4, midpoint(well_tap)[1], "Metal1", "Metal1")
+    sheet.stack(cell, "Metal1", "Metal3", shift_x, row_b - 0.4, size=WIRE)
+
+    # place the replica beside the follower, row for row
+    xmrep = [nmos(pen, 4, 4, 7, xmf[0].right + 1.36, row_a), nmos(pen, 4, 4, 6, xmf[0].right + 1.36, row_b)]
+    oxide_over(pen, xmf + xmrep)
+    replica_x = xmrep[0].right + 0.76
     vcm_riser = replica_x + 1.2
-    pen.bus(xmrep.sources, row_y - 0.6, row_y - 0.2, right=vcm_riser + 0.2)
-    pen.strap(xmrep.drains, 6.5, right=replica_x)
-    gate_to(pen, xmrep, replica_x + 0.2)
-    sheet.stack(cell, "Metal1", "Metal2", replica_x, xmrep.gate_y, size=WIRE)
-    pen.vwire("Metal2", replica_x, 6.5, xmrep.gate_y)
+    for row, drain_y in zip(xmrep, (6.5, 13.0)):
+        pen.bus(row.sources, row.bottom - 0.6, row.bottom - 0.2, right=vcm_riser + 0.2)
+        pen.strap(row.drains, drain_y, right=replica_x)
+        gate_to(pen, row, replica_x + 0.2)
+        sheet.stack(cell, "Metal1", "Metal2", replica_x, row.gate_y, size=WIRE)
+    pen.vwire("Metal2", replica_x, 6.5, xmrep[1].gate_y)
     pen.riser(replica_x, 6.5, track_b["qrep"])
 
     # run VCM from its port along the rail
     vcm_pin = 100.0
-    pen.riser(vcm_riser, row_y - 0.4, track_b["vcm"], "Metal1")
-    pen.vwire("Metal3", vcm_riser, 0.6, row_y - 0.4)
+    pen.riser(vcm_riser, row_a - 0.4, track_b["vcm"], "Metal1")
+    sheet.stack(cell, "Metal1", "Metal3", vcm_riser, row_b - 0.4, size=WIRE)
+    pen.vwire("Metal3", vcm_riser, 0.6, row_a - 0.4)
     pen.hwire("Metal3", vcm_riser, vcm_pin, 0.6)
 
     # plan the precharge group: source arrays, switches, low and high comparators, inverter

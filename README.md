@@ -117,10 +117,12 @@ its own VSS rail, which a Metal3 riser on the left edge joins to the bottom one.
 times, with its bottom plate on VINT. Each translinear pair of the reset block (follower with the
 reset NMOS, diode with the reset PMOS) sits side by side in one orientation, the two gate filters
 are identical and side by side, and the reset devices sit in their own guard rings next to the IN
-port.
+port. The reset NMOS is drawn as xmnd over xmns, two fingers of 4/4 um each, with their gate bars
+facing each other. The follower and its replica are folded into a row of 7 and a row of 6 such
+fingers, side by side row for row, and the diode xmpd sits above them, level with the reset PMOS.
 
 Magic extracts the core and netgen matches it (`signoff run signoff/intcore.toml`).
-`make extracted` merges the extraction's parallel fingers (640 MOS fingers into 59 devices, all
+`make extracted` merges the extraction's parallel fingers (678 MOS fingers into 67 devices, all
 wiring capacitance kept) so that the transients of the channel benches fit in CI, and both
 configurations simulate that netlist. The extracted coupling between IN and VINT is 2.1 fF
 (0.2 % of C_F), and IN carries 168 fF of wiring to ground, most of it the input pair's gate routes.
