@@ -143,11 +143,17 @@ its own VSS rail, which a Metal3 riser on the left edge joins to the bottom one.
 cmim unit that C_D uses ten times, with its bottom plate on VINT. Each translinear pair of the
 reset block (follower with the reset source device, diode with the reset sink) sits side by side in
 one orientation, the two gate filters are identical and side by side, and the reset devices sit in
-their own guard rings next to the IN port.
+their own guard rings next to the IN port. The source device is drawn as xmnd over xmns, two
+fingers of 4/4 um each, with their gate bars facing each other. The follower and its replica are
+folded into a row of 7 and a row of 6 such fingers, side by side row for row, and the diode xmpd
+sits above them, level with the reset sink.
 
 Magic extracts the core and netgen matches it (`signoff run signoff/intcore.toml`).
-`make extracted` merges the extraction's parallel fingers (all wiring capacitance kept) so that the
-transients of the channel benches fit in CI, and both configurations simulate that netlist.
+`make extracted` merges the extraction's parallel fingers (678 MOS fingers into 67 devices, all
+wiring capacitance kept) so that the transients of the channel benches fit in CI, and both
+configurations simulate that netlist. The extracted coupling between IN and VINT is 2.1 fF
+(0.2 % of C_F), and IN carries about 170 fF of wiring capacitance, most of it the input pair's gate
+routes.
 
 ![intcore layout](doc/intcore.png)
 
