@@ -21,7 +21,7 @@ ERRORS = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too s
 BOLTZMANN_Q = 1.380649e-23 / 1.602176634e-19
 N_COMPARATOR = 1.3
 CODES = range(8)
-RAMP = (4e-3, 10e-9, 12e-3, -10e-9)
+RAMP = (4e-3, 10e-9, 20e-3, -10e-9)
 
 
 class SimulationError(Exception):
@@ -169,14 +169,20 @@ def main():
     rfd0, rfd_step = fit.trim_law(list(CODES), [network[f"rfd_code{code}_ohm"] for code in CODES])
     csum = network["csum_total_f"] - network["cd_f"] - network["cfd_f"]
 
-    # open-loop amplifiers
-    log = simulate(run, "amplifiers", deck("amplifiers"), header, cells)
+    # open-loop amplifiers, the reset gate node held at the replica
+    held = {"GATE": prefix + "gaten", "REPLICA": prefix + "qrep"}
+    log = simulate(run, "amplifiers", deck("amplifiers", **held), header, cells)
     amplifiers = fit.values(log, ["supply_a", "iref_ohm", "cin_total_f", "cf_f"])
-    sweep = fit.table(os.path.join(run, "amplifiers_open.txt"), 3)
+    sweep = fit.table(os.path.join(run, "amplifiers_open.txt"), 2)
     a0_int, gbw_int = fit.amplifier(sweep[:, 0], sweep[:, 1])
-    a0_diff, gbw_diff = fit.amplifier(sweep[:, 0], sweep[:, 2])
+
+    # ota_diff open loop in a deck of its own, whose operating point solves apart from the core's
+    log = simulate(run, "amplifier_diff", deck("amplifier_diff"), header, cells)
+    amplifiers.update(fit.values(log, ["diff_supply_a"]))
+    sweep = fit.table(os.path.join(run, "amplifier_diff_open.txt"), 2)
+    a0_diff, gbw_diff = fit.amplifier(sweep[:, 0], sweep[:, 1])
     cin = amplifiers["cin_total_f"] - amplifiers["cf_f"]
-    swing = fit.values(simulate(run, "swing", deck("swing"), header, cells),
+    swing = fit.values(simulate(run, "swing", deck("swing", **held), header, cells),
                        ["int_low_v", "int_high_v", "diff_low_v", "diff_high_v"])
 
     # reset devices and acquisition levels
@@ -188,7 +194,7 @@ def main():
     unit = reset["reset_bias_a"] / 50
 
     # boosts and precharge against VINT, the gate held at the replica and 0.3 V either side
-    simulate(run, "boost", deck("boost", GATE=prefix + "gaten", REPLICA=prefix + "qrep"), header, cells)
+    simulate(run, "boost", deck("boost", **held), header, cells)
     centred, below, above = (fit.joined(fit.table(os.path.join(run, f"boost_{offset}_low.txt"), 2),
                                         fit.table(os.path.join(run, f"boost_{offset}_high.txt"), 2))
                              for offset in ("0", "-0.3", "0.3"))
@@ -212,7 +218,8 @@ def main():
         "ib_high": high[0], "frac_high": high[1], "width_high": high[2],
         "ipre_up": precharge_up, "ipre_down": precharge_down, "vwin_centre": reset["window_centre_v"],
         "vwin": N_COMPARATOR * ut * math.log(24),
-        "vcm_offset": reset["vcm_offset_v"], "riref": amplifiers["iref_ohm"], "idd": amplifiers["supply_a"],
+        "vcm_offset": reset["vcm_offset_v"], "riref": amplifiers["iref_ohm"],
+        "idd": amplifiers["supply_a"] + amplifiers["diff_supply_a"],
     }
     card_path = os.path.join(run, "model_card.spice")
     with open(card_path, "w") as handle:

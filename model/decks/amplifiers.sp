@@ -1,4 +1,4 @@
-* amplifiers: open-loop gains, input capacitance and C_F
+* amplifiers: ota_int open loop, input capacitance and C_F
 vdd vdd 0 {vdd}
 iref vdd iref_pin 10u
 rref vdd iref_pin 10Meg
@@ -17,17 +17,13 @@ vground_int ground_int vcm dc 0
 iinject vcm in dc 0 ac 0
 vplate plate vcm dc 0 ac 0
 vsense sense vcm dc 0
+
+* hold the reset gate node at the replica's level, because with the reset loop open it has no level
+* of its own
+ehold $GATE hold_offset $REPLICA 0 1
+vhold hold_offset 0 dc 0
 cload_int amp 0 11p
 rload_int amp vcm 1Meg
-
-* differentiator amplifier with its own supply, loop opened the same way
-vdd_diff vdd_diff 0 {vdd}
-xdiffamp diff_inp diff_inn diff_out ib_diff vdd_diff 0 ota_diff
-vdrive_diff diff_inp vcm dc 0 ac 0
-lopen_diff diff_out diff_inn 1g
-cground_diff diff_inn ground_diff 1
-vground_diff ground_diff vcm dc 0
-cload_diff diff_out 0 11p
 
 .control
 set num_threads=1
@@ -36,18 +32,16 @@ op
 
 * supply current less the reference, reference pin
 let reference = 10u+(v(vdd)-v(iref_pin))/10meg
-let supply = -i(vdd)-reference-i(vdd_diff)
+let supply = -i(vdd)-reference
 let iref_ohm = v(iref_pin)/reference
 echo "supply_a = $&supply"
 echo "iref_ohm = $&iref_ohm"
 
-* open-loop gains
+* open-loop gain
 alter @vdrive_int[acmag]=1
-alter @vdrive_diff[acmag]=1
 ac dec 20 10 1g
-wrdata amplifiers_open.txt mag(v(amp)) mag(v(diff_out))
+wrdata amplifiers_open.txt mag(v(amp))
 alter @vdrive_int[acmag]=0
-alter @vdrive_diff[acmag]=0
 
 * capacitance at IN with the integrator open and VINT's plate held
 alter cground_int = 1e-18

@@ -10,10 +10,14 @@ xbias iref_pin en ib_int ib_diff ib_vcm ib_rst vdd 0 bias
 xvcm ib_vcm vcm vcm vrefl vrefh rep rep vdd 0 vcm
 xcore in vint vint sense vcm vcm vrefl vrefh ib_int ib_rst vdd 0 intcore
 vsense sense 0 {vdd/2}
-csen in vcm 5p
 
-* the gate node held against the replica; its current is what the loop filter and acquisition drive
-vhold $GATE $REPLICA dc 0
+* IN held at VCM, so that the reset devices' currents under the held gate do not move it
+vin in vcm dc 0
+
+* the gate node held at the replica's level without loading it; its current is what the loop filter
+* and acquisition drive
+ehold $GATE hold_offset $REPLICA 0 1
+vhold hold_offset 0 dc 0
 
 .control
 set num_threads=1

@@ -11,6 +11,8 @@ xvcm ib_vcm vcm vcm vrefl vrefh rep rep vdd 0 vcm
 * integrator amplifier with IN driven, differentiator amplifier with its input driven
 xcore in vcm amp vcm vcm vcm vrefl vrefh ib_int ib_rst vdd 0 intcore
 vin in vcm dc 0
+ehold $GATE hold_offset $REPLICA 0 1
+vhold hold_offset 0 dc 0
 cload_int amp 0 11p
 rload_int amp vcm 1Meg
 xdiffamp vcm diff_inn diff_out ib_diff vdd 0 ota_diff
