@@ -39,12 +39,9 @@ $(VENV)/.matplotlib:
 	$(VENV)/bin/pip install --quiet matplotlib numpy
 	@touch $@
 
-# datasheet curves and figures at every corner, and the supply rejection (outside CI, about 25 minutes)
+# datasheet curves and figures at every corner (outside CI, about 20 minutes)
 plots: $(VENV)/.matplotlib inputs
 	$(VENV)/bin/python scripts/datasheet_plots.py
-	@for corner in tt ss_hot ss_cold ff_cold; do \
-	  signoff sim signoff/abbintdiff.toml psrr --corner $$corner --out build/datasheet/psrr_$$corner || exit $$?; \
-	done
 
 # doc/datasheet.rst from its template, the last make check and make plots
 datasheet:

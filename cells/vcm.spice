@@ -118,14 +118,14 @@ xmgsrc gs IB VDD VDD sg13_hv_pmos w=12u l=2u ; 1 uA
 xmgs VSS gin gs gs sg13_hv_pmos w=16u l=1u
 
 * window comparator, filter below the tap
-xwl1 wld gs wls VSS sg13_hv_nmos w=4u l=1u m=24 ; 24:1 trips at n UT ln 24, about 100 mV at tt
+xwl1 wld gs wls VSS sg13_hv_nmos w=4u l=1u m=4 ; 4:1 trips at n UT ln 4, about 50 mV at tt
 xwl2 wlo REP wls VSS sg13_hv_nmos w=4u l=1u
 xwlt wls nb VSS VSS sg13_hv_nmos w=1u l=2u ; 0.5 uA
 xwlp1 wld wld VDD VDD sg13_hv_pmos w=1u l=4u
 xwlp2 wlo wld VDD VDD sg13_hv_pmos w=1u l=4u
 
 * window comparator, filter above the tap
-xwh1 whd REP whs VSS sg13_hv_nmos w=4u l=1u m=24
+xwh1 whd REP whs VSS sg13_hv_nmos w=4u l=1u m=4
 xwh2 who gs whs VSS sg13_hv_nmos w=4u l=1u
 xwht whs nb VSS VSS sg13_hv_nmos w=1u l=2u
 xwhp1 whd whd VDD VDD sg13_hv_pmos w=1u l=4u

@@ -11,7 +11,8 @@ Design
 ------
 
 The electrode current is integrated on C_F = 1 pF by ota_int, a two-stage Miller amplifier with a
-large PMOS input pair, whose non-inverting input sits at VCMF, a filtered copy of VCM. Its output
+large PMOS input pair and a cascoded tail, whose non-inverting input sits at VCM, the node that the
+sensor returns to. Its output
 VINT drives C_D = 10 pF into the summing node of the differentiator, where R_FD = 100 kOhm with
 C_FD = 0.9 pF closes the loop of ota_diff. The gain is R_FD x C_D / C_F, and because C_D is ten
 units of C_F it depends only on R_FD, which the three trim pins set. The upper pole is R_FD x C_FD
@@ -21,15 +22,23 @@ The reset loop senses VINT through a 1/41 rppd attenuator and integrates the tap
 40 nA gm-C filter, with a 20 pF capacitor from the tap as the proportional path. The gate node
 drives a source follower and a PMOS diode, which set the quiescent current of two sub-threshold
 devices at IN translinearly to 3.4 to 3.7 nA (the model bench's fit, 2026-12-21): an NMOS from VDD that sources current into IN and a
-PMOS to VSS that sinks it. Both gates have their own 1 MOhm and 10 pF filter. The lower -3 dB
+PMOS to VSS that sinks it. Both gates have their own 1 MOhm and 10 pF filter returned to VCM. The
+lower -3 dB
 corner is the loop's crossover, which grows with the DC current through the class-AB law and stays
 below 2 kHz at +-10 nA.
 
 Large errors are handled by two mechanisms outside the loop's linear range. A 10 nA boost moves
-the gate node while VINT is outside 0.2 VDD to 0.8 VDD, and a window comparator against a replica
-of the follower switches 400 nA onto the gate node while it is more than about 0.1 V from its
-quiescent level. Both depend only on the state of the loop, so a supply ramp of any length, an EN
-toggle or a step of the DC current starts them, and each settles within 5 ms.
+the gate node while VINT is outside 0.2 VDD to 0.8 VDD, and while a boost is on, a window
+comparator against a replica of the follower adds 20 times its current in the same direction if
+the gate node is more than about 0.1 V from its quiescent level. Inside VINT's window the loop alone
+holds the gate, so the channel holds three times its specified DC current. Both depend only on the
+state of the loop, so a supply ramp of any length, an EN toggle or a step of the DC current starts
+them, and each settles within 5 ms.
+
+VCM comes from a 1.2 MOhm divider through a replica servo and three RC sections of 22 MOhm and
+60 pF to a PMOS follower whose drain node sits on VSS, so it follows the supply by under 0.001 V/V
+at 1 kHz. A window comparator between the filter and the servo precharges the filter while they
+differ, so VCM follows a supply ramp and settles within microseconds of EN rising.
 
 ::
 
@@ -41,14 +50,14 @@ toggle or a step of the DC current starts them, and each settles within 5 ms.
  i || 5p         |                              |                                    |
                  +---(-)                        |                                    |
                       ota_int ------------------+-- VINT --+-------------------------+
-        VCMF ----(+)                                       |
+         VCM ----(+)                                       |
                                                        [ C_D 10p ]
                                                            |      +--[ R_FD 100k, trim ]--+
                                                            +------+--[ C_FD 0.9p ]--------+
                                                            +---(-)                        |
                                                                 ota_diff -----------------+-- OUT
                                             VCM -----------(+)
- IREF -> bias (cascoded mirrors, EN) -> every block    VDD/2 rppd divider -> vcm buffer -> VCM, VCMF
+ IREF -> bias (cascoded mirrors, EN) -> every block    VDD/2 rppd divider -> 3 RC sections -> VCM
 
 Pins
 ----
@@ -63,7 +72,7 @@ Pins
    * - IN
      - input
      - analog
-     - electrode; held at VCMF within a few millivolts. DC current up to +-10 nA
+     - electrode; held at VCM within a few millivolts. DC current up to +-10 nA (+-30 nA held)
    * - OUT
      - output
      - analog
@@ -71,7 +80,8 @@ Pins
    * - VCM
      - output
      - analog
-     - VDD/2, buffered; returns the sensor (counter electrode) and references the next stage
+     - VDD/2, buffered and filtered; returns the sensor (counter electrode) and references the next
+       stage, which should take OUT against it
    * - IREF
      - input
      - current
@@ -167,8 +177,7 @@ the loop's peaking adds to VINT there. From 100 kHz up the output limits first: 
 
 @SUMMARY@
 
-The summary names the commit that its runs started from, with the cells and benches that were
-committed next as 37e7cb9; its gains at 100 kHz equal the sign-off's ``gain`` row at every corner.
+The summary names the commit that its runs started from.
 
 Gain trim
 ---------
@@ -184,11 +193,12 @@ of the range.
 Supply rejection
 ----------------
 
-An AC source on VDD alone, from the operating point at code 4 with no DC input (``psrr``, by
-``signoff sim`` at each corner as ``make plots`` runs it, 2026-12-21). VCM is VDD/2 and follows the
-supply by design, so OUT, taken against VSS, carries a quarter to a third of the ripple at 1 kHz.
-Taken against VCM, as the next stage should take it, the output rejects the supply by 27 to 31 dB. The input-referred column divides the output against VSS by the
-same run's transimpedance.
+An AC source on VDD alone, from the operating point at code 4 with no DC input (``psrr`` in the
+last sign-off, @RUNDATE@). The rows ``psrr_vcm_1k`` and ``psrr_vcm_100k`` hold (OUT - VCM)/VDD at
+-60 dB or better with -10, 0 and +10 nA at every corner. OUT taken against VSS carries VCM's own
+ripple as well, and the input-referred columns divide it by the same run's transimpedance. The
+bench feeds IREF from 10 uA with 10 MOhm to VDD, so the reference current itself moves by 1 % per
+volt of supply.
 
 @SUPPLY@
 
@@ -205,14 +215,10 @@ Long records on the model are kept in ``doc/model_records.rst``.
 Not met and not run
 -------------------
 
-- The model settles 1.4 ms sooner than the transistors after a 10 nA step at ss_hot, against the
-  project's own limit of 1 ms (row ``model_recovery``, in ``signoff/pending``).
-- The vcm block's filter bypass is timed rather than state-driven, which costs settling margin
-  after supply ramps of 1 ms or more (``signoff/pending``).
 - Noise is from ``.noise`` on the operating point. ngspice's devices are silent in transient, so
   no noise is simulated in a time-domain run.
-- The supply rejection, the electrode's DC voltage and the curves are not rows and are not run in
-  CI. They come from ``make plots`` on the date given with each.
+- The electrode's DC voltage and the curves are not rows and are not run in CI. They come from
+  ``make plots`` on the date given with each.
 - A part trimmed once at 27 C and then run at -40 C and 85 C is not a simulated corner. The margin
   for it was worked by hand (design review T2).
 - The layout covers the integrator core only. The bias, vcm and differentiator blocks are not

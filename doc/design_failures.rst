@@ -261,6 +261,18 @@ model's stays below it, because the low boost sits at its threshold in the secon
 30 to 60 us on half of the loop filter's output, for the slow PMOS output mirror, was tried and
 made the ss_hot error larger, so it was not kept.
 
+When the precharge was tied to the boosts, the boosts were fitted from a block run in place of
+their nominal thresholds and widths: the reset block's VINT input is swept from mid-supply to
+either rail with the gate node held at the replica and 0.3 V either side, which gives each boost's
+current, threshold and width and each precharge's current. With the gate first held by a voltage
+source against the replica node itself, the pull-down read 10 nA in place of about 360 nA, because
+the replica's 20 nA diode was part of the hold and the held pair sank to 0.2 V. The hold is now a
+controlled source that follows the replica without loading it. The class-AB ramp of the reset run
+was also too fast for ss_hot with the new cells: VINT reached the high boost's threshold during
+the ramp, and the gate level stopped rising with the current, so the ramp now takes 16 ms. With
+these the model settles within 0.17 to 0.81 ms of the transistors at the four corners (the model
+bench on the extracted core, 2026-12-21), where the row allows 1 ms.
+
 Class-AB fit from a DC sweep
 ----------------------------
 
@@ -318,3 +330,18 @@ into the tail and through the input pair's gate capacitance into IN, added 25 fA
 input, and the input noise with no DC rose from 74.2 to 76.3 fA/rtHz at ss_hot. The sink and its
 NMOS diode now run at L = 8 um, which lowers their gm per amp, and the figure is 72.6 fA/rtHz
 (``noise``, ss_hot, schematic, 2026-12-21).
+
+Operating point without the transient fallback
+----------------------------------------------
+
+With ngspice's transient fallback switched off, ``ac``, ``noise``, ``thd``, ``dcsweep`` and
+``loops`` failed their operating points at ff_cold and ss_cold (``signoff sim ... --schematic``,
+2026-12-21). In a failing ``noise`` deck at ss_cold, removing either the mid-rail block's timed
+bypass switches or the reset block's precharge switches let dynamic gmin stepping converge, and
+simulator options (more gmin or source steps, another rshunt or gmin, a longer itl1) did not. The
+mid-rail block was rebuilt without a timer, and the reset precharge became a mirror of the boost,
+so that it carries no current in any state near the solution. Every bench then solved directly at
+every corner. The model bench's block runs needed two more changes: the open-loop deck held the
+reset gate node at the replica's level, which it otherwise lacked with the reset loop open, and
+ota_diff's open-loop run moved to a deck of its own, because at ss_cold the two amplifiers in one
+deck defeated gmin and source stepping while each alone converged.

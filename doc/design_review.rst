@@ -229,7 +229,8 @@ design, and the run that covers it.
      - supply rejection, VINT swing lost to ripple
      - IN is held at VCM itself (VCMF is gone), the gate filters return to VCM, VCM is filtered by
        three sections of 22 MOhm and 60 pF behind a PMOS follower whose drain node sits on VSS,
-       and the reset source, follower and replica are 8 um long (cases 17 and 18).
+       the reset source device has 8 um of series length and the follower and replica 4 um
+       (cases 17 and 18), and ota_int's tail is cascoded and fed from a bias filtered against VSS.
      - ``psrr`` at every corner with -10, 0 and +10 nA, rows ``psrr_vcm_1k`` and
        ``psrr_vcm_100k`` (at most -60 dB).
    * - 15
@@ -250,9 +251,10 @@ design, and the run that covers it.
        drains of the source device xmn and the follower xmf sit on VDD, and their sub-threshold
        currents follow it. At -10 nA the source device dominates, at +10 nA the follower.
      - blocks ``psrr_vcm_1k``
-     - xmn, xmf and the replica xmrep are 8 um long at their old W/L ratio of 13:1, and the
-       third filter section brings VCM's 1 kHz ripple to 0.001 V/V, which leaves the body effect
-       of the same devices small.
+     - The source device is four of the follower's 4/4 um units, two in parallel and two in
+       series (8 um of series length), the follower and the replica xmrep are 4 um long at the old
+       W/L ratio of 13:1, and the third filter section brings VCM's 1 kHz ripple under
+       0.001 V/V, which leaves the body effect of the same devices small.
      - ``psrr`` at every corner with -10, 0 and +10 nA.
    * - 18
      - psrr with a slower filter: VCM/VDD at 100 kHz stays near 0.01, because the old NMOS

@@ -21,7 +21,7 @@ ERRORS = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too s
 BOLTZMANN_Q = 1.380649e-23 / 1.602176634e-19
 N_COMPARATOR = 1.3
 CODES = range(8)
-RAMP = (4e-3, 10e-9, 20e-3, -10e-9)
+RAMP = (4e-3, 10e-9, 16e-3, -10e-9)
 
 
 class SimulationError(Exception):

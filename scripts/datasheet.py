@@ -145,16 +145,16 @@ def model():
 
 def supply():
     rows = []
+    names = ["psrr_1k_db", "psrr_100k_db", "psrr_vcm_1k_db", "psrr_vcm_100k_db", "vint_vcm_1k_v_per_v",
+             "psrr_1k_na_per_v", "psrr_100k_na_per_v"]
     for corner in CORNERS:
-        path = os.path.join(ROOT, "build", "datasheet", f"psrr_{corner}", "spec", "psrr", corner, "run.log")
-        names = ["psrr_1k_db", "psrr_100k_db", "psrr_vcm_1k_db", "psrr_vcm_100k_db", "psrr_1k_na_per_v",
-                 "psrr_100k_na_per_v"]
+        path = os.path.join(ROOT, "build", "signoff", "abbintdiff", "spec", "psrr", f"{corner}_idc_0", "run.log")
         found = figures(path, names)
-        rows.append([corner] + [f"{found[name]:.1f}" for name in names[:4]] +
-                    [f"{found[name]:.0f}" for name in names[4:]])
+        rows.append([corner] + [f"{found[name]:.1f}" for name in names[:4]] + [f"{found[names[4]]:.3f}"] +
+                    [f"{found[name]:.2f}" for name in names[5:]])
     return table(["corner", "OUT/VDD at 1 kHz (dB)", "OUT/VDD at 100 kHz (dB)", "(OUT - VCM)/VDD at 1 kHz (dB)",
-                  "(OUT - VCM)/VDD at 100 kHz (dB)", "input-referred at 1 kHz (nA/V)",
-                  "input-referred at 100 kHz (nA/V)"], rows)
+                  "(OUT - VCM)/VDD at 100 kHz (dB)", "(VINT - VCM)/VDD at 1 kHz (V/V)",
+                  "input-referred at 1 kHz (nA/V)", "input-referred at 100 kHz (nA/V)"], rows)
 
 
 def summary():

@@ -4,9 +4,9 @@ iref vdd iref_pin 10u
 rref vdd iref_pin 10Meg
 ren vdd en 1k
 
-* bias and mid-rail as in the channel
+* bias as in the channel; the amplifier's common mode from a plain source at half the supply
 xbias iref_pin en ib_int ib_diff ib_vcm ib_rst vdd 0 bias
-xvcm ib_vcm vcm vcm vrefl vrefh rep rep vdd 0 vcm
+vvcm vcm 0 {vdd/2}
 
 * differentiator amplifier with its own supply, its loop opened by an inductor
 vdd_diff vdd_diff 0 {vdd}

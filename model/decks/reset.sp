@@ -10,9 +10,9 @@ xvcm ib_vcm vcm vcm vrefl vrefh rep rep vdd 0 vcm
 xcore in vint vint vint vcm vcm vrefl vrefh ib_int ib_rst_pin vdd 0 intcore
 vreset ib_rst_pin ib_rst dc 0
 
-* sensor ramps up to +10 nA, then down to -10 nA over 16 ms, slowly enough that VINT stays clear of
+* sensor ramps up to +10 nA, then down to -10 nA over 12 ms, slowly enough that VINT stays clear of
 * the boost thresholds at ss_hot; C_D into the summing node
-isen vcm in dc 0 pwl(0 0 3m 10n 4m 10n 20m -10n)
+isen vcm in dc 0 pwl(0 0 3m 10n 4m 10n 16m -10n)
 csen in vcm 5p
 cload vint vcm 10p
 .save i(vreset) v(vcm) v(vdd) v(vint) v(vrefl) v(vrefh) v($GATE) v($REPLICA)
@@ -23,7 +23,7 @@ set wr_singlescale
 
 * One transient, whose first point is the operating point: the direct operating point of this
 * block fails at ff_cold, and each fallback costs a 12 ms transient.
-tran 5u 20m 0 5u
+tran 5u 16m 0 5u
 let bias = i(vreset)[0]
 let centre = v($REPLICA)[0]-v(vcm)[0]
 let low = v(vrefl)[0]/v(vdd)[0]

@@ -242,15 +242,15 @@ failing item stands in `signoff/pending`.
 
 | command | what it runs |
 |---|---|
-| `make` | the function bench at the typical corner, with its figures |
-| `make sim BENCH=ac CORNER=ff_cold` | one bench at one corner |
+| `make` | the function bench at the typical corner, with its figures; it first builds the model, netlists, layout and extraction that the bench reads |
+| `make sim BENCH=ac CORNER=ff_cold` | one bench at one corner, after the same builds |
 | `make layout` | `build/gds/intcore.gds` from the layout scripts (needs a Python with the klayout module, `PYTHON_EXE`) |
 | `make extracted` | Magic's extraction of the core and its merged netlist, `build/extracted/intcore.merged.spice` |
 | `make picture` | `doc/intcore.png` from the GDS |
 | `make crossings` | each block's short benches at the crossed corners, recorded in `doc/crossings.rst` (outside CI, about an hour) |
 | `make model` | the Verilog-A model, `build/model/abbintdiff.osdi`, with OpenVAF |
 | `make model-records` | the model's response from 10 Hz to 100 MHz and its DC-step recovery at every corner, recorded in `doc/model_records.rst` (outside CI, about 10 minutes) |
-| `make plots` | the datasheet's curves (`doc/*.png`) and its supply-rejection runs (outside CI, about 25 minutes); it installs matplotlib from PyPI into `build/venv` |
+| `make plots` | the datasheet's curves (`doc/*.png`) and the electrode's DC voltage over mismatch (outside CI, about 20 minutes); it installs matplotlib from PyPI into `build/venv` |
 | `make datasheet` | `doc/datasheet.rst` from `doc/datasheet.in.rst`, the reports of the last `make check` and the runs of `make plots` |
 | `make check` | the test command: the unit tests, the layout and its extraction, then `signoff run` on each configuration in `signoff/`, then the pending list |
 
