@@ -269,9 +269,13 @@ source against the replica node itself, the pull-down read 10 nA in place of abo
 the replica's 20 nA diode was part of the hold and the held pair sank to 0.2 V. The hold is now a
 controlled source that follows the replica without loading it. The class-AB ramp of the reset run
 was also too fast for ss_hot with the new cells: VINT reached the high boost's threshold during
-the ramp, and the gate level stopped rising with the current, so the ramp now takes 16 ms. With
-these the model settles within 0.17 to 0.81 ms of the transistors at the four corners (the model
-bench on the extracted core, 2026-12-21), where the row allows 1 ms.
+the ramp, and the gate level stopped rising with the current. With the old 8 ms ramp the model
+settled within 0.52 ms of the transistors at tt and 0.17 ms at ff_cold. With a 12 ms ramp every
+corner fits, and the model settles within 0.17 to 0.71 ms of the transistors at ss_hot, ss_cold
+and ff_cold but 1.53 ms sooner at tt, where its third lobe stays inside 0.25 V while the
+transistors' reaches -0.59 V (``make check``, 2026-12-21). This is the fifth recorded attempt at
+the row, which stays in ``signoff/pending``. The gate node's capacitance was checked against the
+model on the way: 32.9 pF from an AC run of the held gate at ss_hot against 33.1 pF in the card.
 
 Class-AB fit from a DC sweep
 ----------------------------
@@ -345,3 +349,18 @@ every corner. The model bench's block runs needed two more changes: the open-loo
 reset gate node at the replica's level, which it otherwise lacked with the reset loop open, and
 ota_diff's open-loop run moved to a deck of its own, because at ss_cold the two amplifiers in one
 deck defeated gmin and source stepping while each alone converged.
+
+Settling behind the slower mid-rail filter
+------------------------------------------
+
+With the third filter section, ``settle`` over 8 mismatch samples at ss_hot, +10 nA and a 1 ms
+ramp read 5.5 ms in three samples, that is, never within 0.25 V (``signoff run`` of the extracted
+core, 2026-12-21). The mid-rail window released the filter about 0.1 V from its level, and the
+three sections then closed that gap with a time constant near 8 ms. While VCM drifts, the reset
+gates must follow it n times over because of the source device's body effect, and the loop
+filter's integral path supplies that charge only with an offset at its input, 41 times larger at
+VINT. With a sample's own offset of about 0.1 V, VINT sat 0.25 to 0.28 V from VCM for several
+milliseconds. The window comparator's ratio is now 4:1, so it releases the filter about 50 mV from
+its level, twice the 4 mV by which the shifted filter output and the servo output differ at the
+operating point. The worst sample then settles in 3.8 ms, and every nominal case in 3.7 ms
+(``signoff sim ... settle``, 2026-12-21).

@@ -94,8 +94,8 @@ model --corner tt --out DIR`` leaves it in ``DIR/spec/model/tt``), and place the
 Agreement
 ---------
 
-The ``model`` bench in the clean-clone sign-off of 2026-12-21 (``make check``, the extracted core
-and the other blocks as schematics) gave:
+The ``model`` bench in ``make check`` of 2026-12-21 (the extracted core and the other blocks as
+schematics) gave:
 
 .. list-table::
    :header-rows: 1
@@ -108,38 +108,39 @@ and the other blocks as schematics) gave:
      - transistors (ms)
      - difference (ms)
    * - tt
-     - 0.9934
-     - 0.9922
-     - 0.011
-     - 2.26
-     - 2.54
-     - 0.28
+     - 0.9937
+     - 0.9928
+     - 0.008
+     - 1.16
+     - 2.69
+     - 1.53
    * - ss_hot
+     - 1.1050
      - 1.1047
-     - 1.1041
-     - 0.005
-     - 2.22
-     - 3.61
-     - 1.39
+     - 0.002
+     - 2.98
+     - 2.34
+     - 0.63
    * - ss_cold
-     - 1.0823
-     - 1.0812
+     - 1.0828
+     - 1.0817
      - 0.009
-     - 1.27
-     - 1.13
-     - 0.14
+     - 1.47
+     - 2.18
+     - 0.71
    * - ff_cold
-     - 0.8860
-     - 0.8842
-     - 0.017
+     - 0.8863
+     - 0.8848
+     - 0.015
      - 1.45
-     - 1.55
-     - 0.10
+     - 1.62
+     - 0.17
 
 The gain row ``model`` (at most 0.5 dB) is met at every corner. The settling row
-``model_recovery`` (at most 1 ms, the project's own) is met except at ss_hot, where it stands in
-``signoff/pending``. ``doc/design_failures.rst`` (model recovery from a 10 nA step) describes the
-three changes that brought the tt error from 0.64 to 0.28 ms and why ss_hot is still off.
+``model_recovery`` (at most 1 ms, the project's own) is met except at tt, where it stands in
+``signoff/pending``: the transistors' third lobe after the step reaches -0.59 V and the model's
+-0.22 V, so the model is inside 0.25 V 1.5 ms sooner. ``doc/design_failures.rst`` (model recovery
+from a 10 nA step) describes the attempts so far.
 
 Long records on the model (the response from 10 Hz to 100 MHz at -10, 0 and +10 nA, and the
 recovery from DC steps at each corner) are made by ``make model-records`` and kept in
