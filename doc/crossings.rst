@@ -1,4 +1,4 @@
-.. written by crossings/run.py (make crossings), started 2026-12-21 03:45
+.. written by crossings/run.py (make crossings), started 2026-12-21 10:25
 
 Crossed corners
 ===============
@@ -22,117 +22,129 @@ the specification's limit or the project's own, as in sign-off. The logs are in 
    * - ac
      - gain
      - met
-     - 0.893691 MOhm (at least 0.8, at most 1.2) at tt_rlow_chigh; 4 values from 0.89369 to 1.0906. Values: 1.08022 MOhm at ss_cold_hv; 0.903172 MOhm at ff_hot_lv; 0.893691 MOhm at tt_rlow_chigh; 1.09058 MOhm at tt_rhigh_clow
+     - 0.894176 MOhm (at least 0.8, at most 1.2) at tt_rlow_chigh; 4 values from 0.89418 to 1.0914. Values: 1.08071 MOhm at ss_cold_hv; 0.903975 MOhm at ff_hot_lv; 0.894176 MOhm at tt_rlow_chigh; 1.09137 MOhm at tt_rhigh_clow
    * - ac
      - bandwidth
      - met
-     - 1716810 Hz (at least 1000000) at ss_cold_hv; 4 values from 1.7168e+06 to 2.7723e+06. Values: 1716810.0 Hz at ss_cold_hv; 2772270.0 Hz at ff_hot_lv; 2206340.0 Hz at tt_rlow_chigh; 2140270.0 Hz at tt_rhigh_clow
+     - 1696560 Hz (at least 1000000) at ss_cold_hv; 4 values from 1.6966e+06 to 2.695e+06. Values: 1696560.0 Hz at ss_cold_hv; 2695020.0 Hz at ff_hot_lv; 2161380.0 Hz at tt_rlow_chigh; 2103090.0 Hz at tt_rhigh_clow
    * - ac
      - low_corner
      - met
-     - 925.529 Hz (at most 2000) at ss_cold_hv idc=-1e-08; 20 values from 243.38 to 925.53. Values: 925.529 Hz at ss_cold_hv idc=-1e-08; 370.531 Hz at ss_cold_hv idc=-1e-09; 335.548 Hz at ss_cold_hv idc=0; 309.158 Hz at ss_cold_hv idc=1e-09; 350.67 Hz at ss_cold_hv idc=1e-08; 747.794 Hz at ff_hot_lv idc=-1e-08; 294.57 Hz at ff_hot_lv idc=-1e-09; 267.387 Hz at ff_hot_lv idc=0; 247.298 Hz at ff_hot_lv idc=1e-09; 301.145 Hz at ff_hot_lv idc=1e-08; 731.149 Hz at tt_rlow_chigh idc=-1e-08; 290.241 Hz at tt_rlow_chigh idc=-1e-09; 263.406 Hz at tt_rlow_chigh idc=0; 243.385 Hz at tt_rlow_chigh idc=1e-09; 289.244 Hz at tt_rlow_chigh idc=1e-08; 878.52 Hz at tt_rhigh_clow idc=-1e-08; 349.855 Hz at tt_rhigh_clow idc=-1e-09; 317.712 Hz at tt_rhigh_clow idc=0; 293.773 Hz at tt_rhigh_clow idc=1e-09; 348.965 Hz at tt_rhigh_clow idc=1e-08
+     - 819.028 Hz (at most 2000) at ss_cold_hv idc=-1e-08; 20 values from 235.03 to 819.03. Values: 819.028 Hz at ss_cold_hv idc=-1e-08; 349.054 Hz at ss_cold_hv idc=-1e-09; 318.821 Hz at ss_cold_hv idc=0; 295.827 Hz at ss_cold_hv idc=1e-09; 343.707 Hz at ss_cold_hv idc=1e-08; 689.85 Hz at ff_hot_lv idc=-1e-08; 282.751 Hz at ff_hot_lv idc=-1e-09; 258.356 Hz at ff_hot_lv idc=0; 239.973 Hz at ff_hot_lv idc=1e-09; 294.92 Hz at ff_hot_lv idc=1e-08; 666.62 Hz at tt_rlow_chigh idc=-1e-08; 277.034 Hz at tt_rlow_chigh idc=-1e-09; 252.986 Hz at tt_rlow_chigh idc=0; 235.029 Hz at tt_rlow_chigh idc=1e-09; 283.234 Hz at tt_rlow_chigh idc=1e-08; 799.843 Hz at tt_rhigh_clow idc=-1e-08; 333.5 Hz at tt_rhigh_clow idc=-1e-09; 305.009 Hz at tt_rhigh_clow idc=0; 283.367 Hz at tt_rhigh_clow idc=1e-09; 341.504 Hz at tt_rhigh_clow idc=1e-08
+   * - ac
+     - dc_range
+     - met
+     - 33.2974 mV (at most 250) at ff_hot_lv idc=-3e-08; 8 values from 20.496 to 33.297. Values: 32.4796 mV at ss_cold_hv idc=-3e-08; 27.6064 mV at ss_cold_hv idc=3e-08; 33.2974 mV at ff_hot_lv idc=-3e-08; 20.4963 mV at ff_hot_lv idc=3e-08; 32.7383 mV at tt_rlow_chigh idc=-3e-08; 28.4147 mV at tt_rlow_chigh idc=3e-08; 32.7848 mV at tt_rhigh_clow idc=-3e-08; 28.4456 mV at tt_rhigh_clow idc=3e-08
    * - noise
      - noise
      - met
-     - 90.8428 fA/rtHz (at most 200) at ff_hot_lv idc=-1e-08; 8 values from 69.79 to 90.843. Values: 80.5915 fA/rtHz at ss_cold_hv idc=-1e-08; 69.79 fA/rtHz at ss_cold_hv idc=1e-08; 90.8428 fA/rtHz at ff_hot_lv idc=-1e-08; 83.1631 fA/rtHz at ff_hot_lv idc=1e-08; 86.7351 fA/rtHz at tt_rlow_chigh idc=-1e-08; 78.0218 fA/rtHz at tt_rlow_chigh idc=1e-08; 84.5094 fA/rtHz at tt_rhigh_clow idc=-1e-08; 75.4933 fA/rtHz at tt_rhigh_clow idc=1e-08
+     - 85.7211 fA/rtHz (at most 200) at ff_hot_lv idc=-1e-08; 8 values from 67.923 to 85.721. Values: 75.5656 fA/rtHz at ss_cold_hv idc=-1e-08; 67.9232 fA/rtHz at ss_cold_hv idc=1e-08; 85.7211 fA/rtHz at ff_hot_lv idc=-1e-08; 79.7288 fA/rtHz at ff_hot_lv idc=1e-08; 82.2146 fA/rtHz at tt_rlow_chigh idc=-1e-08; 75.6889 fA/rtHz at tt_rlow_chigh idc=1e-08; 79.4822 fA/rtHz at tt_rhigh_clow idc=-1e-08; 72.68 fA/rtHz at tt_rhigh_clow idc=1e-08
    * - noise
      - noise_no_dc
      - met
-     - 76.7647 fA/rtHz (at most 100) at ff_hot_lv idc=0; 4 values from 63.66 to 76.765. Values: 63.6597 fA/rtHz at ss_cold_hv idc=0; 76.7647 fA/rtHz at ff_hot_lv idc=0; 71.7021 fA/rtHz at tt_rlow_chigh idc=0; 68.9187 fA/rtHz at tt_rhigh_clow idc=0
+     - 72.5842 fA/rtHz (at most 100) at ff_hot_lv idc=0; 4 values from 60.88 to 72.584. Values: 60.8801 fA/rtHz at ss_cold_hv idc=0; 72.5842 fA/rtHz at ff_hot_lv idc=0; 68.6316 fA/rtHz at tt_rlow_chigh idc=0; 65.2728 fA/rtHz at tt_rhigh_clow idc=0
    * - thd
      - thd
      - met
-     - -93.3751 dB (at most -60) at tt_rhigh_clow idc=-1e-08; 12 values from -100.55 to -93.375. Values: -96.5328 dB at ss_cold_hv idc=-1e-08; -99.6612 dB at ss_cold_hv idc=0; -99.0785 dB at ss_cold_hv idc=1e-08; -93.5058 dB at ff_hot_lv idc=-1e-08; -99.7889 dB at ff_hot_lv idc=0; -100.553 dB at ff_hot_lv idc=1e-08; -95.086 dB at tt_rlow_chigh idc=-1e-08; -97.6917 dB at tt_rlow_chigh idc=0; -97.2269 dB at tt_rlow_chigh idc=1e-08; -93.3751 dB at tt_rhigh_clow idc=-1e-08; -96.65 dB at tt_rhigh_clow idc=0; -96.3249 dB at tt_rhigh_clow idc=1e-08
+     - -97.0316 dB (at most -60) at ff_hot_lv idc=1e-08; 12 values from -102.79 to -97.032. Values: -100.708 dB at ss_cold_hv idc=-1e-08; -102.794 dB at ss_cold_hv idc=0; -101.291 dB at ss_cold_hv idc=1e-08; -98.758 dB at ff_hot_lv idc=-1e-08; -98.8938 dB at ff_hot_lv idc=0; -97.0316 dB at ff_hot_lv idc=1e-08; -98.8652 dB at tt_rlow_chigh idc=-1e-08; -100.528 dB at tt_rlow_chigh idc=0; -99.3259 dB at tt_rlow_chigh idc=1e-08; -97.5685 dB at tt_rhigh_clow idc=-1e-08; -100.166 dB at tt_rhigh_clow idc=0; -98.8386 dB at tt_rhigh_clow idc=1e-08
    * - thd
      - thd_swing
      - met
-     - 0.499954 V (at least 0.49, at most 0.51) at ff_hot_lv idc=1e-08; 12 values from 0.49995 to 0.49996. Values: 0.499957 V at ss_cold_hv idc=-1e-08; 0.499958 V at ss_cold_hv idc=0; 0.499957 V at ss_cold_hv idc=1e-08; 0.499956 V at ff_hot_lv idc=-1e-08; 0.499956 V at ff_hot_lv idc=0; 0.499954 V at ff_hot_lv idc=1e-08; 0.499956 V at tt_rlow_chigh idc=-1e-08; 0.499959 V at tt_rlow_chigh idc=0; 0.499957 V at tt_rlow_chigh idc=1e-08; 0.499957 V at tt_rhigh_clow idc=-1e-08; 0.499956 V at tt_rhigh_clow idc=0; 0.499957 V at tt_rhigh_clow idc=1e-08
+     - 0.499954 V (at least 0.49, at most 0.51) at ff_hot_lv idc=-1e-08; 12 values from 0.49995 to 0.49996. Values: 0.499957 V at ss_cold_hv idc=-1e-08; 0.499958 V at ss_cold_hv idc=0; 0.499957 V at ss_cold_hv idc=1e-08; 0.499954 V at ff_hot_lv idc=-1e-08; 0.499956 V at ff_hot_lv idc=0; 0.499956 V at ff_hot_lv idc=1e-08; 0.499958 V at tt_rlow_chigh idc=-1e-08; 0.499957 V at tt_rlow_chigh idc=0; 0.499956 V at tt_rlow_chigh idc=1e-08; 0.499958 V at tt_rhigh_clow idc=-1e-08; 0.499958 V at tt_rhigh_clow idc=0; 0.499956 V at tt_rhigh_clow idc=1e-08
    * - thd
      - thd_trim
      - met
-     - -95.4579 dB (at most -60) at tt_rhigh_clow code=0; 8 values from -99.356 to -95.458. Values: -98.7073 dB at ss_cold_hv code=0; -99.2375 dB at ss_cold_hv code=7; -98.0723 dB at ff_hot_lv code=0; -99.3562 dB at ff_hot_lv code=7; -96.0522 dB at tt_rlow_chigh code=0; -97.8463 dB at tt_rlow_chigh code=7; -95.4579 dB at tt_rhigh_clow code=0; -96.5377 dB at tt_rhigh_clow code=7
+     - -93.1209 dB (at most -60) at ff_hot_lv code=7; 8 values from -102.15 to -93.121. Values: -101.449 dB at ss_cold_hv code=0; -102.153 dB at ss_cold_hv code=7; -100.234 dB at ff_hot_lv code=0; -93.1209 dB at ff_hot_lv code=7; -97.9931 dB at tt_rlow_chigh code=0; -101.02 dB at tt_rlow_chigh code=7; -98.4403 dB at tt_rhigh_clow code=0; -99.9407 dB at tt_rhigh_clow code=7
    * - dcsweep
      - gain_flatness
      - met
-     - 0.114457 % (at most 1) at ff_hot_lv; 4 values from 0.087116 to 0.11446. Values: 0.0929845 % at ss_cold_hv; 0.114457 % at ff_hot_lv; 0.0871157 % at tt_rlow_chigh; 0.114436 % at tt_rhigh_clow
+     - 0.103814 % (at most 1) at ff_hot_lv; 4 values from 0.077828 to 0.10381. Values: 0.0809709 % at ss_cold_hv; 0.103814 % at ff_hot_lv; 0.0778285 % at tt_rlow_chigh; 0.101827 % at tt_rhigh_clow
    * - loops
      - pm_integrator
      - met
-     - 94.7679 deg (at least 45) at ff_hot_lv; 4 values from 94.768 to 107.66. Values: 107.664 deg at ss_cold_hv; 94.7679 deg at ff_hot_lv; 99.4282 deg at tt_rlow_chigh; 100.56 deg at tt_rhigh_clow
+     - 84.4162 deg (at least 45) at ff_hot_lv; 4 values from 84.416 to 95.402. Values: 95.402 deg at ss_cold_hv; 84.4162 deg at ff_hot_lv; 88.51 deg at tt_rlow_chigh; 89.2848 deg at tt_rhigh_clow
    * - loops
      - pm_differentiator
      - met
-     - 69.8131 deg (at least 45) at ff_hot_lv; 4 values from 69.813 to 84.658. Values: 84.658 deg at ss_cold_hv; 69.8131 deg at ff_hot_lv; 76.6361 deg at tt_rlow_chigh; 77.0055 deg at tt_rhigh_clow
+     - 72.2891 deg (at least 45) at ff_hot_lv; 4 values from 72.289 to 86.676. Values: 86.6757 deg at ss_cold_hv; 72.2891 deg at ff_hot_lv; 78.5462 deg at tt_rlow_chigh; 79.5637 deg at tt_rhigh_clow
    * - loops
      - pm_vcm
      - met
-     - 81.9535 deg (at least 45) at tt_rhigh_clow; 4 values from 81.954 to 83.249. Values: 82.265 deg at ss_cold_hv; 83.2492 deg at ff_hot_lv; 82.8464 deg at tt_rlow_chigh; 81.9535 deg at tt_rhigh_clow
+     - 87.8223 deg (at least 45) at tt_rhigh_clow; 4 values from 87.822 to 88.262. Values: 88.2622 deg at ss_cold_hv; 87.8757 deg at ff_hot_lv; 88.2225 deg at tt_rlow_chigh; 87.8223 deg at tt_rhigh_clow
    * - loops
      - pm_integrator_nosensor
      - met
-     - 99.8202 deg (at least 45) at ff_hot_lv; 4 values from 99.82 to 110.27. Values: 100.683 deg at ss_cold_hv; 99.8202 deg at ff_hot_lv; 107.777 deg at tt_rlow_chigh; 110.272 deg at tt_rhigh_clow
+     - 94.1752 deg (at least 45) at ff_hot_lv; 4 values from 94.175 to 111.38. Values: 111.376 deg at ss_cold_hv; 94.1752 deg at ff_hot_lv; 101.913 deg at tt_rlow_chigh; 104.653 deg at tt_rhigh_clow
    * - loops
      - pm_vcm_servo
      - met
-     - 84.047 deg (at least 45) at tt_rhigh_clow; 4 values from 84.047 to 85.181. Values: 84.1647 deg at ss_cold_hv; 85.0139 deg at ff_hot_lv; 85.1806 deg at tt_rlow_chigh; 84.047 deg at tt_rhigh_clow
+     - 72.3707 deg (at least 45) at tt_rhigh_clow; 4 values from 72.371 to 74.669. Values: 73.232 deg at ss_cold_hv; 73.4546 deg at ff_hot_lv; 74.6687 deg at tt_rlow_chigh; 72.3707 deg at tt_rhigh_clow
    * - servo
      - pm_reset
      - met
-     - 65.2464 deg (at least 45) at ss_cold_hv idc=1e-08; 12 values from 65.246 to 78.465. Values: 76.8384 deg at ss_cold_hv idc=-1e-08; 66.0183 deg at ss_cold_hv idc=0; 65.2464 deg at ss_cold_hv idc=1e-08; 78.4649 deg at ff_hot_lv idc=-1e-08; 66.5809 deg at ff_hot_lv idc=0; 66.8881 deg at ff_hot_lv idc=1e-08; 77.9713 deg at tt_rlow_chigh idc=-1e-08; 66.4774 deg at tt_rlow_chigh idc=0; 66.3998 deg at tt_rlow_chigh idc=1e-08; 77.5129 deg at tt_rhigh_clow idc=-1e-08; 66.0876 deg at tt_rhigh_clow idc=0; 66.0245 deg at tt_rhigh_clow idc=1e-08
+     - 64.972 deg (at least 45) at ss_cold_hv idc=1e-08; 12 values from 64.972 to 77.773. Values: 75.9323 deg at ss_cold_hv idc=-1e-08; 65.2406 deg at ss_cold_hv idc=0; 64.972 deg at ss_cold_hv idc=1e-08; 77.7729 deg at ff_hot_lv idc=-1e-08; 66.0732 deg at ff_hot_lv idc=0; 66.6557 deg at ff_hot_lv idc=1e-08; 77.2375 deg at tt_rlow_chigh idc=-1e-08; 65.8956 deg at tt_rlow_chigh idc=0; 66.1724 deg at tt_rlow_chigh idc=1e-08; 76.7269 deg at tt_rhigh_clow idc=-1e-08; 65.4845 deg at tt_rhigh_clow idc=0; 65.7738 deg at tt_rhigh_clow idc=1e-08
    * - enable
      - enable_wake
      - met
-     - 2.8999 ms (at most 5) at ff_hot_lv idc=1e-08; 8 values from 1.3201 to 2.8999. Values: 1.32015 ms at ss_cold_hv idc=-1e-08; 1.79657 ms at ss_cold_hv idc=1e-08; 1.84744 ms at ff_hot_lv idc=-1e-08; 2.8999 ms at ff_hot_lv idc=1e-08; 2.04019 ms at tt_rlow_chigh idc=-1e-08; 2.62622 ms at tt_rlow_chigh idc=1e-08; 1.70012 ms at tt_rhigh_clow idc=-1e-08; 2.1832 ms at tt_rhigh_clow idc=1e-08
+     - 3.19962 ms (at most 5) at tt_rlow_chigh idc=1e-08; 8 values from 1.7233 to 3.1996. Values: 1.72328 ms at ss_cold_hv idc=-1e-08; 2.63409 ms at ss_cold_hv idc=1e-08; 2.37323 ms at ff_hot_lv idc=-1e-08; 3.16478 ms at ff_hot_lv idc=1e-08; 2.41759 ms at tt_rlow_chigh idc=-1e-08; 3.19962 ms at tt_rlow_chigh idc=1e-08; 1.82379 ms at tt_rhigh_clow idc=-1e-08; 2.84631 ms at tt_rhigh_clow idc=1e-08
    * - enable
      - enable_off_current
      - met
-     - 0.0172036 uA (at most 1) at ff_hot_lv idc=-1e-08; 8 values from 0.0014069 to 0.017204. Values: 0.0120799 uA at ss_cold_hv idc=-1e-08; 0.00140695 uA at ss_cold_hv idc=1e-08; 0.0172036 uA at ff_hot_lv idc=-1e-08; 0.00676633 uA at ff_hot_lv idc=1e-08; 0.0120865 uA at tt_rlow_chigh idc=-1e-08; 0.00156498 uA at tt_rlow_chigh idc=1e-08; 0.0119676 uA at tt_rhigh_clow idc=-1e-08; 0.00147379 uA at tt_rhigh_clow idc=1e-08
+     - 0.028894 uA (at most 1) at ff_hot_lv idc=-1e-08; 8 values from 0.0038197 to 0.028894. Values: 0.0141693 uA at ss_cold_hv idc=-1e-08; 0.00381975 uA at ss_cold_hv idc=1e-08; 0.028894 uA at ff_hot_lv idc=-1e-08; 0.0191514 uA at ff_hot_lv idc=1e-08; 0.0158101 uA at tt_rlow_chigh idc=-1e-08; 0.00627986 uA at tt_rlow_chigh idc=1e-08; 0.0156896 uA at tt_rhigh_clow idc=-1e-08; 0.00556823 uA at tt_rhigh_clow idc=1e-08
    * - function
      - power
      - met
-     - 3.41977 mW (at most 6) at ss_cold_hv idc=1e-08; 4 values from 2.834 to 3.4198. Values: 3.41977 mW at ss_cold_hv idc=1e-08; 2.83395 mW at ff_hot_lv idc=1e-08; 3.12766 mW at tt_rlow_chigh idc=1e-08; 3.12245 mW at tt_rhigh_clow idc=1e-08
+     - 3.49342 mW (at most 6) at ss_cold_hv idc=1e-08; 4 values from 2.891 to 3.4934. Values: 3.49342 mW at ss_cold_hv idc=1e-08; 2.89099 mW at ff_hot_lv idc=1e-08; 3.19068 mW at tt_rlow_chigh idc=1e-08; 3.19381 mW at tt_rhigh_clow idc=1e-08
    * - function
      - function_tt
      - met
-     - 0.893333 MOhm (at least 0.8, at most 1.2) at tt_rlow_chigh idc=1e-08; 4 values from 0.89333 to 1.0901. Values: 1.07981 MOhm at ss_cold_hv idc=1e-08; 0.902753 MOhm at ff_hot_lv idc=1e-08; 0.893333 MOhm at tt_rlow_chigh idc=1e-08; 1.09014 MOhm at tt_rhigh_clow idc=1e-08
+     - 0.893928 MOhm (at least 0.8, at most 1.2) at tt_rlow_chigh idc=1e-08; 4 values from 0.89393 to 1.091. Values: 1.08039 MOhm at ss_cold_hv idc=1e-08; 0.903671 MOhm at ff_hot_lv idc=1e-08; 0.893928 MOhm at tt_rlow_chigh idc=1e-08; 1.09103 MOhm at tt_rhigh_clow idc=1e-08
    * - function
      - function
      - met
-     - 0.893333 MOhm (at least 0.8, at most 1.2) at tt_rlow_chigh idc=1e-08; 4 values from 0.89333 to 1.0901. Values: 1.07981 MOhm at ss_cold_hv idc=1e-08; 0.902753 MOhm at ff_hot_lv idc=1e-08; 0.893333 MOhm at tt_rlow_chigh idc=1e-08; 1.09014 MOhm at tt_rhigh_clow idc=1e-08
-   * - function
+     - 0.893928 MOhm (at least 0.8, at most 1.2) at tt_rlow_chigh idc=1e-08; 4 values from 0.89393 to 1.091. Values: 1.08039 MOhm at ss_cold_hv idc=1e-08; 0.903671 MOhm at ff_hot_lv idc=1e-08; 0.893928 MOhm at tt_rlow_chigh idc=1e-08; 1.09103 MOhm at tt_rhigh_clow idc=1e-08
+   * - settle
      - settle
      - met
-     - 3.2993 ms (at most 5) at tt_rlow_chigh idc=1e-08 ramp=0.001; 24 values from 0.8083 to 3.2993. Values: 1.6806 ms at ss_cold_hv idc=-1e-08 ramp=1e-05; 2.58431 ms at ss_cold_hv idc=-1e-08 ramp=0.001; 2.1195 ms at ss_cold_hv idc=-1e-08 ramp=0.01; 2.52201 ms at ss_cold_hv idc=1e-08 ramp=1e-05; 3.0773 ms at ss_cold_hv idc=1e-08 ramp=0.001; 0.8679 ms at ss_cold_hv idc=1e-08 ramp=0.01; 1.72196 ms at ff_hot_lv idc=-1e-08 ramp=1e-05; 1.7699 ms at ff_hot_lv idc=-1e-08 ramp=0.001; 1.7897 ms at ff_hot_lv idc=-1e-08 ramp=0.01; 3.13076 ms at ff_hot_lv idc=1e-08 ramp=1e-05; 3.2303 ms at ff_hot_lv idc=1e-08 ramp=0.001; 0.9101 ms at ff_hot_lv idc=1e-08 ramp=0.01; 2.14694 ms at tt_rlow_chigh idc=-1e-08 ramp=1e-05; 1.07876 ms at tt_rlow_chigh idc=-1e-08 ramp=0.001; 2.1285 ms at tt_rlow_chigh idc=-1e-08 ramp=0.01; 2.61246 ms at tt_rlow_chigh idc=1e-08 ramp=1e-05; 3.2993 ms at tt_rlow_chigh idc=1e-08 ramp=0.001; 0.8083 ms at tt_rlow_chigh idc=1e-08 ramp=0.01; 1.8511 ms at tt_rhigh_clow idc=-1e-08 ramp=1e-05; 1.87811 ms at tt_rhigh_clow idc=-1e-08 ramp=0.001; 1.8895 ms at tt_rhigh_clow idc=-1e-08 ramp=0.01; 1.79604 ms at tt_rhigh_clow idc=1e-08 ramp=1e-05; 2.8073 ms at tt_rhigh_clow idc=1e-08 ramp=0.001; 0.8959 ms at tt_rhigh_clow idc=1e-08 ramp=0.01
+     - 3.51644 ms (at most 5) at tt_rlow_chigh idc=1e-08 ramp=1e-05; 24 values from 0.4685 to 3.5164. Values: 1.57143 ms at ss_cold_hv idc=-1e-08 ramp=1e-05; 1.31254 ms at ss_cold_hv idc=-1e-08 ramp=0.001; 1.2195 ms at ss_cold_hv idc=-1e-08 ramp=0.01; 2.75552 ms at ss_cold_hv idc=1e-08 ramp=1e-05; 2.41801 ms at ss_cold_hv idc=1e-08 ramp=0.001; 0.4685 ms at ss_cold_hv idc=1e-08 ramp=0.01; 2.06743 ms at ff_hot_lv idc=-1e-08 ramp=1e-05; 1.87299 ms at ff_hot_lv idc=-1e-08 ramp=0.001; 1.1855 ms at ff_hot_lv idc=-1e-08 ramp=0.01; 1.90624 ms at ff_hot_lv idc=1e-08 ramp=1e-05; 1.69294 ms at ff_hot_lv idc=1e-08 ramp=0.001; 0.7565 ms at ff_hot_lv idc=1e-08 ramp=0.01; 2.10744 ms at tt_rlow_chigh idc=-1e-08 ramp=1e-05; 1.85675 ms at tt_rlow_chigh idc=-1e-08 ramp=0.001; 1.5085 ms at tt_rlow_chigh idc=-1e-08 ramp=0.01; 3.51644 ms at tt_rlow_chigh idc=1e-08 ramp=1e-05; 3.23643 ms at tt_rlow_chigh idc=1e-08 ramp=0.001; 0.5125 ms at tt_rlow_chigh idc=1e-08 ramp=0.01; 1.80247 ms at tt_rhigh_clow idc=-1e-08 ramp=1e-05; 1.57279 ms at tt_rhigh_clow idc=-1e-08 ramp=0.001; 0.6785 ms at tt_rhigh_clow idc=-1e-08 ramp=0.01; 2.88808 ms at tt_rhigh_clow idc=1e-08 ramp=1e-05; 2.64251 ms at tt_rhigh_clow idc=1e-08 ramp=0.001; 1.4305 ms at tt_rhigh_clow idc=1e-08 ramp=0.01
+   * - psrr
+     - psrr_vcm_1k
+     - met
+     - -62.4544 dB (at most -60) at ss_cold_hv idc=-1e-08; 12 values from -73.479 to -62.454. Values: -62.4544 dB at ss_cold_hv idc=-1e-08; -68.3183 dB at ss_cold_hv idc=0; -68.3591 dB at ss_cold_hv idc=1e-08; -65.8284 dB at ff_hot_lv idc=-1e-08; -73.1491 dB at ff_hot_lv idc=0; -73.4789 dB at ff_hot_lv idc=1e-08; -65.5954 dB at tt_rlow_chigh idc=-1e-08; -72.7095 dB at tt_rlow_chigh idc=0; -73.0192 dB at tt_rlow_chigh idc=1e-08; -63.1551 dB at tt_rhigh_clow idc=-1e-08; -69.3511 dB at tt_rhigh_clow idc=0; -69.3227 dB at tt_rhigh_clow idc=1e-08
+   * - psrr
+     - psrr_vcm_100k
+     - met
+     - -66.6887 dB (at most -60) at ss_cold_hv idc=-1e-08; 12 values from -77.723 to -66.689. Values: -66.6887 dB at ss_cold_hv idc=-1e-08; -75.1575 dB at ss_cold_hv idc=0; -77.7231 dB at ss_cold_hv idc=1e-08; -70.5973 dB at ff_hot_lv idc=-1e-08; -76.0245 dB at ff_hot_lv idc=0; -76.6416 dB at ff_hot_lv idc=1e-08; -69.8256 dB at tt_rlow_chigh idc=-1e-08; -76.0761 dB at tt_rlow_chigh idc=0; -77.3985 dB at tt_rlow_chigh idc=1e-08; -68.0944 dB at tt_rhigh_clow idc=-1e-08; -75.9462 dB at tt_rhigh_clow idc=0; -77.4296 dB at tt_rhigh_clow idc=1e-08
    * - trim
      - trim_step
      - met
-     - 3.00888 % (at least 1.5) at tt_rlow_chigh; 4 values from 3.0089 to 3.7105. Values: 3.68067 % at ss_cold_hv; 3.03121 % at ff_hot_lv; 3.00888 % at tt_rlow_chigh; 3.71049 % at tt_rhigh_clow
+     - 3.01 % (at least 1.5) at tt_rlow_chigh; 4 values from 3.01 to 3.7125. Values: 3.68193 % at ss_cold_hv; 3.03317 % at ff_hot_lv; 3.01 % at tt_rlow_chigh; 3.7125 % at tt_rhigh_clow
    * - trim
      - trim_step_max
      - met
-     - 4.12367 % (at most 6) at tt_rhigh_clow; 4 values from 3.4046 to 4.1237. Values: 4.06842 % at ss_cold_hv; 3.45528 % at ff_hot_lv; 3.40459 % at tt_rlow_chigh; 4.12367 % at tt_rhigh_clow
+     - 4.12723 % (at most 6) at tt_rhigh_clow; 4 values from 3.407 to 4.1272. Values: 4.07066 % at ss_cold_hv; 3.45762 % at ff_hot_lv; 3.40696 % at tt_rlow_chigh; 4.12723 % at tt_rhigh_clow
    * - trim
      - trim_best
      - met
-     - 0.985919 MOhm (at least 0.97, at most 1.03) at tt_rlow_chigh; 4 values from 0.98592 to 1.0122. Values: 1.00265 MOhm at ss_cold_hv; 0.9962 MOhm at ff_hot_lv; 0.985919 MOhm at tt_rlow_chigh; 1.01219 MOhm at tt_rhigh_clow
+     - 0.986444 MOhm (at least 0.97, at most 1.03) at tt_rlow_chigh; 4 values from 0.98644 to 1.0129. Values: 1.00311 MOhm at ss_cold_hv; 0.997068 MOhm at ff_hot_lv; 0.986444 MOhm at tt_rlow_chigh; 1.01293 MOhm at tt_rhigh_clow
    * - trim
      - trim_default
      - met
-     - 0.000133205 % (at most 0.5) at ff_hot_lv; 4 values from 9.6628e-05 to 0.00013321. Values: 9.66279e-05 % at ss_cold_hv; 0.000133205 % at ff_hot_lv; 0.000110248 % at tt_rlow_chigh; 0.000119489 % at tt_rhigh_clow
+     - 4.01465e-08 % (at most 0.5) at tt_rhigh_clow; 4 values from 8.7901e-09 to 4.0147e-08. Values: 1.50182e-08 % at ss_cold_hv; 2.4291e-08 % at ff_hot_lv; 8.7901e-09 % at tt_rlow_chigh; 4.01465e-08 % at tt_rhigh_clow
    * - model
      - model
      - met
-     - 0.01378 dB (at most 0.5) at ff_hot_lv; 4 values from 0.0078689 to 0.01378. Values: 0.0111696 dB at ss_cold_hv; 0.01378 dB at ff_hot_lv; 0.00786892 dB at tt_rlow_chigh; 0.01337 dB at tt_rhigh_clow
+     - 0.0110843 dB (at most 0.5) at ss_cold_hv; 4 values from 0.0055351 to 0.011084. Values: 0.0110843 dB at ss_cold_hv; 0.00859541 dB at ff_hot_lv; 0.00553513 dB at tt_rlow_chigh; 0.010499 dB at tt_rhigh_clow
    * - model
      - model_gain
      - met
-     - 0.894501 MOhm (at least 0.8, at most 1.2) at tt_rlow_chigh; 4 values from 0.8945 to 1.0923. Values: 1.08161 MOhm at ss_cold_hv; 0.904605 MOhm at ff_hot_lv; 0.894501 MOhm at tt_rlow_chigh; 1.09226 MOhm at tt_rhigh_clow
+     - 0.894746 MOhm (at least 0.8, at most 1.2) at tt_rlow_chigh; 4 values from 0.89475 to 1.0927. Values: 1.08209 MOhm at ss_cold_hv; 0.904869 MOhm at ff_hot_lv; 0.894746 MOhm at tt_rlow_chigh; 1.0927 MOhm at tt_rhigh_clow
    * - model
      - model_recovery
-     - met
-     - 0.370705 ms (at most 1) at ff_hot_lv; 4 values from 0.20999 to 0.37071. Values: 0.209985 ms at ss_cold_hv; 0.370705 ms at ff_hot_lv; 0.334086 ms at tt_rlow_chigh; 0.226143 ms at tt_rhigh_clow
+     - missed
+     - 1.59889 ms (at most 1) at tt_rlow_chigh; 4 values from 0.27977 to 1.5989, 1 outside. Values: 0.279775 ms at ss_cold_hv; 0.592904 ms at ff_hot_lv; 1.59889 ms at tt_rlow_chigh; 0.687489 ms at tt_rhigh_clow
 
 Summary
 -------
 
-Every row was met at every crossed corner.
+Rows not met at a crossed corner: model_recovery. Each stands in ``signoff/pending`` until it is mended.

@@ -81,9 +81,12 @@ outside its window. Inside that window the loop alone holds the gate, which lies
 comparator's window above about 24 nA of DC input, so the channel holds +-30 nA (row
 `dc_range`). Each boost diode has a 2.5 nA bleed in parallel, because the diode's junction leakage
 mirrored 20 times would otherwise offset the gate node. A supply ramp of any length, an enable
-toggle or a lost gate all rail VINT, which starts the boost and with it the precharge. During the
-first 70 us after a fast supply ramp IN can dip up to about 0.3 V below VCM while the gate node is
-brought up.
+toggle or a lost gate all rail VINT, which starts the boost and with it the precharge. While the
+gate node is brought up, IN moves away from VCM: by up to 0.33 V after a 10 us supply ramp, 0.12 V
+after a 1 ms ramp and 2 mV after a 10 ms ramp, measured from 0.2 ms after the ramp (`settle`,
+figure `in_offset_mv`, every corner with +-10 nA, `make check` of 2026-12-21). The earlier
+precharge, which pushed in either direction, kept it to 44 mV after a 10 us ramp at tt with
++10 nA (`function`, 2026-12-21), at the cost of the DC range.
 
 ## Gain trim
 
@@ -218,6 +221,9 @@ switches make the trim fall by up to 19.5 % between codes (row trim_step). Every
 of the run was found by Newton, gmin or source stepping, because the configurations switch the
 transient fallback off.
 
+At the operating point with no DC input, V(IN) - V(VCM) is -3.9 to -0.2 mV over 20 mismatch
+samples at tt (`make plots`, 2026-12-21).
+
 The noise bench also splits the input noise by block (`scripts/noise_shares.py` on the per-device
 noise of the same run, with the extracted core's devices assigned by the nets they touch). At the
 worst case, ss_hot with -10 nA:
@@ -231,8 +237,9 @@ worst case, ss_hot with -10 nA:
 | total | 83.5 fA/rtHz |
 
 The crossed corners (slow and cold at 3.6 V, fast and hot at 3.0 V, typical MOS with the passives
-crossed) are recorded in `doc/crossings.rst` (`make crossings`). Everything that is not met or not
-built stands in `signoff/pending`, which `make check` prints at the end.
+crossed) are recorded in `doc/crossings.rst` (`make crossings`, started 2026-12-21 10:25 on the
+final cells), where every row is met except model_recovery (1.60 ms at tt_rlow_chigh). Everything
+that is not met or not built stands in `signoff/pending`, which `make check` prints at the end.
 
 ## Using the project
 
