@@ -146,7 +146,8 @@ its own VSS rail, which a Metal3 riser on the left edge joins to the bottom one.
 cmim unit that C_D uses ten times, with its bottom plate on VINT. Each translinear pair of the
 reset block (follower with the reset source device, diode with the reset sink) sits side by side in
 one orientation, the two gate filters are identical and side by side, and the reset devices sit in
-their own guard rings next to the IN port. The source device is drawn as xmnd over xmns, two
+their own guard rings next to the IN port. intcore keeps a VCMF pin for ota_int's + input, which
+the top level and every bench join to VCM. The source device is drawn as xmnd over xmns, two
 fingers of 4/4 um each, with their gate bars facing each other. The follower and its replica are
 folded into a row of 7 and a row of 6 such fingers, side by side row for row, and the diode xmpd
 sits above them, level with the reset sink.
