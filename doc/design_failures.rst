@@ -309,14 +309,15 @@ the schematic at tt.
 - The source device xmn and the level-shift follower xmf, both 1 um long with their drains on
   VDD, change their sub-threshold current with the supply through drain-induced barrier
   lowering. Giving only xmn's drain a quiet supply halved VINT's ripple. With two filter sections,
-  lengths of 4, 8 and 16 um for all three left -57.3, -59.6 and -59.8 dB at -10 nA. The source
-  device is now four of the follower's 4/4 um units, two in parallel and two in series (8 um of
-  series length), and the follower and the replica xmrep that must match it are 4 um long, at the
-  same W/L ratio of 13:1. With three sections, 4 um for all three left -60.6 dB at ss_cold and
-  -10 nA, and the two by two source device -64.2 dB.
+  lengths of 4, 8 and 16 um for all three left -57.3, -59.0 and -59.8 dB at -10 nA, worst corner
+  each. The source device is now four of the follower's 4/4 um units, two in parallel and two in
+  series (8 um of series length), and the follower and the replica xmrep that must match it are
+  4 um long, at the same W/L ratio of 13:1. With three sections, 4 um for all three left
+  -60.6 dB at ss_cold and -10 nA, and the two by two source device -64.2 dB (both on the
+  schematic).
 
-With all three parts the 1 kHz figure is -64 to -89 dB at the four corners with -10, 0 and
-+10 nA of DC input (``signoff sim ... psrr --schematic``, 2026-12-21). At 100 kHz ota_int's own
+With all three parts the 1 kHz figure is -62.4 dB at worst (ss_cold, -10 nA) on the extracted
+core (``make check``, 2026-12-21). At 100 kHz ota_int's own
 tail current was the remaining path (next two entries).
 
 Integrator bias filtered against VDD
