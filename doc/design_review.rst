@@ -277,7 +277,10 @@ design, and the run that covers it.
        so did a nodeset of the twelve top-level nets.
      - blocks CI
      - The circuit fixes of case 13. No nodeset is used.
-     - Every run of ``signoff run`` with the transient fallback off.
+     - Every run of ``signoff run`` with the transient fallback off. ``range`` sweeps the DC
+       input from -30 to +30 nA and back, each point starting from the one before, so a railed
+       second state would show in one direction (rows ``dc_range_sweep_up`` and
+       ``dc_range_sweep_down``).
    * - 21
      - loops, servo and core instantiated intcore with the old VCMF on its + input, so the margins
        were measured on a circuit that is not the product.

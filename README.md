@@ -79,7 +79,9 @@ outside about n U_T ln 24 (77 to 126 mV over the corners). The precharge sources
 diodes 20 times, so the precharge pushes only in the boost's direction and only while VINT is
 outside its window. Inside that window the loop alone holds the gate, which lies beyond the
 comparator's window above about 24 nA of DC input, so the channel holds +-30 nA (row
-`dc_range`). Each boost diode has a 2.5 nA bleed in parallel, because the diode's junction leakage
+`dc_range`). The `range` bench sweeps the DC input from -30 to +30 nA and back, each point
+starting from the one before, so a railed second state would show in one direction only (rows
+`dc_range_sweep_up` and `dc_range_sweep_down`). Each boost diode has a 2.5 nA bleed in parallel, because the diode's junction leakage
 mirrored 20 times would otherwise offset the gate node. A supply ramp of any length, an enable
 toggle or a lost gate all rail VINT, which starts the boost and with it the precharge. While the
 gate node is brought up, IN moves away from VCM: by up to 0.33 V after a 10 us supply ramp, 0.12 V
@@ -199,6 +201,8 @@ written from the same reports by `make datasheet`.
 | settle | power-up until VINT within 0.25 V, ramps of 10 us, 1 ms, 10 ms, +-10 nA | 3.67 ms | ss_hot, +10 nA, 10 us | at most 5 ms | met, extracted core |
 | settle_mismatch | the same, 8 samples at ss_hot, +10 nA, 1 ms ramp | 3.81 ms | ss_hot | at most 5 ms | met, extracted core |
 | dc_range | VINT - VCM at the operating point with +-30 nA | 42 mV | ss_hot, -30 nA | at most 250 mV | met, extracted core |
+| dc_range_sweep_up | largest VINT - VCM, DC input swept from -30 to +30 nA | 42 mV | ss_hot | at most 250 mV | met, extracted core |
+| dc_range_sweep_down | the same, swept from +30 to -30 nA | 42 mV | ss_hot | at most 250 mV | met, extracted core |
 | vcm_wake | EN rising until VCM within 0.15 V of VDD/2 | 2.9 us | ff_cold | at most 50 us | met, schematic (vcm) |
 | psrr_vcm_1k | (OUT - VCM)/VDD at 1 kHz, -10, 0, +10 nA | -62.4 dB | ss_cold, -10 nA | at most -60 dB | met, extracted core |
 | psrr_vcm_100k | (OUT - VCM)/VDD at 100 kHz, -10, 0, +10 nA | -66.9 dB | ss_cold, -10 nA | at most -60 dB | met, extracted core |
