@@ -166,7 +166,7 @@ routes.
 ## Results
 
 Every figure below comes from the clean-clone `.ci/run` of 2026-12-21 (`signoff run
-signoff/abbintdiff.toml` and `signoff run signoff/intcore.toml`, 718 s of wall time on 8 cores,
+signoff/abbintdiff.toml` and `signoff run signoff/intcore.toml`, 674 s of wall time on 8 cores,
 the same figures as `make check` in the working tree), at the
 four corners: tt (3.3 V, 27 C), ss_hot (3.0 V, 85 C, R and C high), ss_cold (3.0 V, -40 C, R and C
 high) and ff_cold (3.6 V, -40 C, R and C low). The drawn core runs as its extracted netlist
