@@ -188,3 +188,136 @@ def run(draw, name):
     for port, (layer, box) in ports.items():
         print(f"  {port:6} {layer:9} " + " ".join(f"{value:.2f}" for value in box))
     sheet.write(cell, path)
+
+
+# Wires, MOS and resistors for the block scripts
+RAIL = 2.4
+WIRE = 0.4
+PAD = 1.2
+STRIPE_PITCH = 0.68      # rppd stripes of 0.5 um at the PCell's 0.18 um spacing
+MIM_PLATE = 1.2          # Metal5 reaches 0.6 um beyond each MIM, so units this far apart share one plate
+
+# The rppd model adds 2 / kappa * (w + 6 nm) + ps of length for each bend (kappa = 1.85, ps = 0.18 um).
+BEND = 2 / 1.85 * 0.506 + 0.18
+
+
+def size(value):
+    return f"{round(value, 3):g}u"
+
+
+def stripe(total, bends):
+    """Stripe length of a bent rppd with the resistance of a straight one of length total."""
+    return round((total - bends * BEND) / (bends + 1) / 0.005) * 0.005
+
+
+def serpentine_width(bends):
+    return (bends + 1) * STRIPE_PITCH - 0.18
+
+
+def midpoint(box):
+    return (box[0] + box[2]) / 2, (box[1] + box[3]) / 2
+
+
+class Pen:
+    """Plain shapes, via stacks and wires in one cell, in micrometres."""
+
+    def __init__(self, sheet, cell):
+        self.sheet = sheet
+        self.cell = cell
+
+    def rect(self, layer, x1, y1, x2, y2):
+        return microns(self.sheet.rect(self.cell, layer, x1, y1, x2, y2))
+
+    def oxide(self, x1, y1, x2, y2):
+        self.cell.shapes(self.sheet.layout.layer(44, 0)).insert(db.DBox(x1, y1, x2, y2))   # ThickGateOx
+
+    def hwire(self, layer, x1, x2, y, width=WIRE):
+        return self.rect(layer, min(x1, x2) - width / 2, y - width / 2, max(x1, x2) + width / 2, y + width / 2)
+
+    def vwire(self, layer, x, y1, y2, width=WIRE):
+        return self.rect(layer, x - width / 2, min(y1, y2) - width / 2, x + width / 2, max(y1, y2) + width / 2)
+
+    def riser(self, x, y1, y2, bottom1="Metal2", bottom2="Metal2"):
+        """A Metal3 wire at x from y1 to y2, with a via stack down to the given metal at each end."""
+        self.vwire("Metal3", x, y1, y2)
+        for y, layer in ((y1, bottom1), (y2, bottom2)):
+            if layer != "Metal3":
+                self.sheet.stack(self.cell, layer, "Metal3", x, y, size=WIRE)
+
+    def extend(self, strips, y):
+        for x1, y1, x2, y2 in strips:
+            self.rect("Metal1", x1, min(y1, y), x2, max(y2, y))
+
+    def bus(self, strips, y1, y2, left=None, right=None):
+        """A Metal1 bar between y1 and y2, past the strips' ends, joined to each strip."""
+        self.extend(strips, (y1 + y2) / 2)
+        left = min(s[0] for s in strips) if left is None else left
+        right = max(s[2] for s in strips) if right is None else right
+        return self.rect("Metal1", left, y1, right, y2)
+
+    def strap(self, strips, y, left=None, right=None):
+        """A Metal2 bar at y with a Via1 on each strip."""
+        for strip in strips:
+            self.sheet.via(self.cell, "Metal1", "Metal2", centre(strip), y)
+        left = min(s[0] for s in strips) - 0.07 if left is None else left
+        right = max(s[2] for s in strips) + 0.07 if right is None else right
+        return self.hwire("Metal2", left, right, y)
+
+    def tap(self, kind, x1, y1, x2, y2):
+        """A ptap1 or ntap1 bar; returns its Metal1."""
+        self.sheet.place(self.cell, self.sheet.device(kind, w=size(x2 - x1), l=size(y2 - y1)), x1, y1)
+        return x1 + 0.16, y1 + 0.08, x2 - 0.16, y2 - 0.08
+
+
+class Mos:
+    """One MOS PCell with its active's lower left corner at (x, y) and a contacted gate bar."""
+
+    def __init__(self, pen, kind, finger, length, fingers=1, x=0.0, y=0.0, gate="top"):
+        device = pen.sheet.device(kind, w=size(finger * fingers), l=size(length), ng=fingers)
+        self.instance = pen.sheet.place(pen.cell, device, x, y)
+        self.kind = kind
+        self.strips = pen.sheet.strips(self.instance)
+        self.gate = pen.sheet.gate_bar(pen.cell, self.instance, gate)
+        self.left, self.bottom = x, y
+        self.right = x + fingers * (length + 0.38) + 0.3
+        self.top = y + finger
+        self.middle = y + finger / 2
+        self.gate_y = midpoint(self.gate)[1]
+
+    @property
+    def sources(self):
+        return self.strips[0::2]
+
+    @property
+    def drains(self):
+        return self.strips[1::2]
+
+    def x(self, strip):
+        return centre(self.strips[strip])
+
+    def finger(self, index):
+        """The x centre of one gate finger."""
+        return (self.strips[index][2] + self.strips[index + 1][0]) / 2
+
+
+def nmos(pen, finger, length, fingers=1, x=0.0, y=0.0, gate="top"):
+    return Mos(pen, "nmosHV", finger, length, fingers, x, y, gate)
+
+
+def pmos(pen, finger, length, fingers=1, x=0.0, y=0.0, gate="top"):
+    return Mos(pen, "pmosHV", finger, length, fingers, x, y, gate)
+
+
+def oxide_over(pen, devices):
+    """One ThickGateOx shape over a group, since the devices' own shapes would end closer than TGO.e allows."""
+    def margin(device, across):
+        return 0.62 if device.kind == "pmosHV" else (0.27 if across else 0.52)
+
+    pen.oxide(min(d.left - margin(d, True) for d in devices), min(d.bottom - margin(d, False) for d in devices),
+              max(d.right + margin(d, True) for d in devices), max(d.top + margin(d, False) for d in devices))
+
+
+def gate_to(pen, device, x):
+    """Run a device's gate bar out to x in Metal1."""
+    x1, y1, x2, y2 = device.gate
+    return pen.rect("Metal1", min(x1, x), y1, max(x2, x), y2)

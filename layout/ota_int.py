@@ -3,7 +3,7 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from draw import centre, db, run  # noqa: E402
+from draw import centre, db, midpoint, run, stripe  # noqa: E402
 
 # Block plan in um, origin at the bottom left corner
 RAIL = 2.4                   # VSS and VDD rails, Metal1 under Metal2
@@ -29,19 +29,6 @@ RISER_PD, RISER_PC = 98.0, 100.0   # Metal3 from the bias rows up to the sink
 VSS_RISER = 2.5              # Metal3 from the bottom rail up to the sink's rail
 SINK_X = 5.0                 # left edge of the sink's devices
 ND_X = 4.0                   # Metal3 of ND, between the VSS riser and the sink
-
-
-def stripe(total, bends):
-    """Stripe length of a bent rppd with the resistance of a straight one of length total.
-
-    The rppd model adds 2 / kappa * (w + 6 nm) + ps of length for each bend (kappa = 1.85, ps = 0.18 um).
-    """
-    bend = 2 / 1.85 * 0.506 + 0.18
-    return round((total - bends * bend) / (bends + 1) / 0.005) * 0.005
-
-
-def midpoint(box):
-    return (box[0] + box[2]) / 2, (box[1] + box[3]) / 2
 
 
 def strip_pitch(sheet, device):
