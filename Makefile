@@ -3,7 +3,6 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CORNER ?= tt
 PYTHON_EXE ?= python3
-LAYOUT := layout/intcore.py layout/ota_int.py layout/reset.py layout/draw.py
 
 .DEFAULT_GOAL := function
 .PHONY: inputs function sim check unit netlists layout extracted picture crossings model model-records plots datasheet pending clean
@@ -47,31 +46,44 @@ plots: $(VENV)/.matplotlib inputs
 datasheet:
 	python3 scripts/datasheet.py
 
-# the drawn core's schematic with its leaf cells, for LVS and the core bench
-netlists: build/netlist/intcore.spice
+# drawn blocks, each a leaf of the channel
+BLOCKS := intcore differentiator vcm bias
+GDS := $(BLOCKS:%=build/gds/%.gds)
+MERGED := $(BLOCKS:%=build/extracted/%.merged.spice)
+
+# each drawn block's schematic with its leaf cells, for LVS and the block benches
+netlists: $(BLOCKS:%=build/netlist/%.spice)
 
 build/netlist/intcore.spice: cells/ota_int.spice cells/reset.spice cells/intcore.spice
+build/netlist/differentiator.spice: cells/ota_diff.spice cells/differentiator.spice
+build/netlist/vcm.spice: cells/vcm.spice
+build/netlist/bias.spice: cells/bias.spice
+build/netlist/%.spice:
 	@mkdir -p $(@D)
 	@echo "* written by make from $^" > $@
 	@cat $^ >> $@
 	@echo "wrote $@"
 
-# the drawn core
-layout: build/gds/intcore.gds
+# the drawn blocks
+layout: $(GDS)
 
-build/gds/intcore.gds: $(LAYOUT)
-	$(PYTHON_EXE) layout/intcore.py $@
+build/gds/intcore.gds: layout/ota_int.py layout/reset.py
+build/gds/differentiator.gds: $(wildcard layout/ota_diff.py)
+build/gds/%.gds: layout/%.py layout/draw.py
+	$(PYTHON_EXE) layout/$*.py $@
 
-# the drawn core extracted by Magic, its parallel fingers merged so that transients run in CI time
-extracted: build/extracted/intcore.merged.spice
+# each drawn block extracted by Magic, its parallel fingers merged so that transients run in CI time
+extracted: $(MERGED)
 
-build/extracted/intcore.merged.spice: build/gds/intcore.gds build/netlist/intcore.spice scripts/merge_parallel.py
-	signoff extract layout/magic.toml intcore
-	python3 scripts/merge_parallel.py build/extracted/intcore.spice $@
+build/extracted/%.merged.spice: build/gds/%.gds build/netlist/%.spice scripts/merge_parallel.py
+	signoff extract layout/magic.toml $*
+	python3 scripts/merge_parallel.py build/extracted/$*.spice $@
 
-# picture of the drawn core for the datasheet
+# pictures of the drawn blocks for the datasheet
 picture: layout
-	$(PYTHON_EXE) layout/picture.py build/gds/intcore.gds doc/intcore.png
+	@for block in $(BLOCKS); do \
+	  $(PYTHON_EXE) layout/picture.py build/gds/$$block.gds doc/$$block.png || exit $$?; \
+	done
 
 # each block's short benches at the crossed corners, recorded in doc/crossings.rst
 crossings: inputs
