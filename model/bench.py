@@ -102,19 +102,29 @@ def passive_deck(devices):
     return "\n".join(lines), [group + "_ohm" for group in resistive] + [group + "_f" for group in capacitive]
 
 
-def feedback_deck(vdd):
-    """The differentiator's passives and trim switches with its amplifier taken out."""
-    path = os.path.join(ROOT, "cells", "differentiator.spice")
-    with open(path) as handle:
-        cells = netlist.subcircuits(handle.read())
-    if "differentiator" not in cells:
-        raise fit.FitError(f"no subcircuit differentiator in {path}")
-    ports, body = cells["differentiator"]
-    amplifiers = [words for words in body if words[-1] == "ota_diff"]
-    if len(amplifiers) != 1:
-        raise fit.FitError("the differentiator must hold exactly one ota_diff")
+def feedback_deck(devices, ports, vdd):
+    """The differentiator's passives and trim switches, as netlisted or extracted, with its amplifier taken out.
+
+    Every device on the amplifier's inner nets (xamp_...) or on AMP goes, except the capacitors, whose
+    amplifier side is returned to ground, so the summing node keeps its wiring capacitance."""
+    def amplifier_net(net):
+        return net.startswith("xamp_")
+
     lines = [".subckt feedback " + " ".join(ports) + " sum"]
-    lines += [" ".join(words) for words in body if words is not amplifiers[0]]
+    removed = 0
+    for name, nets, model, parameters in devices:
+        capacitor = model in ("C", "cap_cmim")
+        if not capacitor and any(amplifier_net(net) or net == "AMP" for net in nets):
+            removed += 1
+            continue
+        nets = ["0" if amplifier_net(net) else net for net in nets]
+        if model == "C":
+            lines.append(f"c{name} {nets[0]} {nets[1]} {parameters['c']}")
+        else:
+            settings = " ".join(f"{key}={value}" for key, value in parameters.items())
+            lines.append(f"{name} {' '.join(nets)} {model} {settings}")
+    if not removed:
+        raise fit.FitError("no amplifier device (nets xamp_...) in the differentiator")
     lines.append(".ends")
     nets = {"VINT": "vint", "OUT": "out", "AMP": "amp", "VCM": "vcm", "TRIM2": "trim2", "TRIM1": "trim1",
             "TRIM0": "trim0", "IBIAS": "ibias", "VDD": "vdd", "VSS": "0"}
@@ -164,7 +174,10 @@ def main():
     passives = fit.values(simulate(run, "passives", body, header, cells), names)
 
     # differentiator network at every trim code
-    body, names = feedback_deck(vdd)
+    cells_found = netlist.subcircuits(text)
+    if "differentiator" not in cells_found:
+        raise fit.FitError("no subcircuit differentiator in the netlist")
+    body, names = feedback_deck(netlist.flatten(text, "differentiator"), cells_found["differentiator"][0], vdd)
     network = fit.values(simulate(run, "feedback", body, header, cells), names)
     rfd0, rfd_step = fit.trim_law(list(CODES), [network[f"rfd_code{code}_ohm"] for code in CODES])
     csum = network["csum_total_f"] - network["cd_f"] - network["cfd_f"]
