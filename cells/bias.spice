@@ -6,7 +6,7 @@ xmeninp enb EN VDD VDD sg13_hv_pmos w=2u l=0.4u
 xmeninn enb EN VSS VSS sg13_hv_nmos w=1u l=0.45u
 
 * reference
-xrcas IREF mirror VSS rppd w=2u l=308u ; 40 kOhm, 0.4 V of drain headroom for the mirror
+xrcas IREF mirror VSS rppd w=2u l=14.895u b=17 ; 40 kOhm as 18 stripes, 0.4 V of drain headroom for the mirror
 xmrefc mirror IREF sref VSS sg13_hv_nmos w=20u l=1u ng=10 ; cascode, its gate on IREF
 xmref sref mirror VSS VSS sg13_hv_nmos w=20u l=4u ng=10 ; 2 um fingers, so the 1 uA copy is one finger
 
@@ -25,6 +25,13 @@ xmvcm svcm mirror VSS VSS sg13_hv_nmos w=20u l=4u ng=10
 * reset output
 xmrstc IB_RST IREF srst VSS sg13_hv_nmos w=2u l=1u
 xmrst srst mirror VSS VSS sg13_hv_nmos w=2u l=4u
+
+* dummies at the row ends, and the finger that closes the row after xmrst's lone drain strip
+xmdl VSS VSS VSS VSS sg13_hv_nmos w=2u l=4u
+xmdr VSS VSS VSS VSS sg13_hv_nmos w=2u l=4u
+xmdcl VSS VSS VSS VSS sg13_hv_nmos w=4u l=1u ng=2
+xmdcr VSS VSS VSS VSS sg13_hv_nmos w=4u l=1u ng=2
+xmrsto srst VSS VSS VSS sg13_hv_nmos w=2u l=4u ; off, gate on VSS
 
 * disable switches
 xmoffref IREF enb VSS VSS sg13_hv_nmos w=4u l=0.45u ; 10 uA at a few mV
