@@ -10,14 +10,16 @@ from draw import (RAIL, WIRE, Pen, gate_to, midpoint, nmos, oxide_over, pmos, ru
 # Block plan in um, origin at the bottom left corner
 MIRROR_Y, CASCODE_Y, SWITCH_Y, VDD_Y = 3.6, 10.6, 21.4, 24.2
 PITCH = 4.38                 # strip pitch of the 4 um mirror fingers
-ROW_X = 54.0                 # left end of the mirror row
 RES_X, RES_BENDS = 12.5, 17
+ROW_X = RES_X + wide_serpentine_width(RES_BENDS, 2.0) + 2.5   # left end of the mirror row
 SOURCES = {"sref": 7.0, "sint": 7.8, "sdiff": 8.6, "svcm": 9.4}
 OUTPUTS = {"mirror": 14.2, "IB_INT": 15.2, "IB_DIFF": 16.2, "IB_VCM": 17.2, "IB_RST": 18.2}
 IREF_Y, EN_Y = 19.2, 20.2
 
-# Mirror drain strips left to right, five of each copy, the reference near the centre
-PATTERN = ["int", "ref", "diff", "vcm", "vcm", "diff", "ref", "int"] * 2 + ["int", "ref", "diff", "vcm"]
+# Mirror drain strips left to right, xmrst's between the halves. Every copy's five strips have their
+# centroid on xmrst's strip, and their second moments agree within 2 %.
+PATTERN = ["int", "diff", "vcm", "ref", "ref", "vcm", "int", "diff", "diff", "ref",
+           "vcm", "vcm", "int", "int", "ref", "diff", "int", "diff", "ref", "vcm"]
 CASCODE = {"ref": "mirror", "int": "IB_INT", "diff": "IB_DIFF", "vcm": "IB_VCM", "rst": "IB_RST"}
 SWITCHES = {"IB_RST": 35, "IB_VCM": 37, "IB_DIFF": 39, "IB_INT": 41}   # drain strip numbers of the PMOS switches
 
@@ -32,7 +34,7 @@ def draw(sheet, labels=True):
     width = round(strip_x(44) + 1.53 + 1.5, 2)
     height = VDD_Y + RAIL
 
-    # rails over their tap rows
+    # lay the rails over their tap rows
     for y, tap in ((0.0, "ptap1"), (VDD_Y, "ntap1")):
         pen.tap(tap, 0.3, y + 0.3, width - 0.3, y + RAIL - 0.3)
         pen.rect("Metal1", 0, y, width, y + RAIL)
@@ -40,7 +42,7 @@ def draw(sheet, labels=True):
         for x in range(4, int(width) - 2, 8):
             sheet.via(cell, "Metal1", "Metal2", x, y + RAIL / 2, 3, 3)
 
-    # mirror row: dummy, 20 fingers, xmrst, off finger, 20 fingers, dummy on one active
+    # place the mirror row on one active: dummy, 20 fingers, xmrst, off finger, 20 fingers, dummy
     left_dummy = nmos(pen, 2, 4, 1, ROW_X, MIRROR_Y, gate="bottom")
     half_a = nmos(pen, 2, 4, 20, ROW_X + PITCH, MIRROR_Y)
     xmrst = nmos(pen, 2, 4, 1, ROW_X + 21 * PITCH, MIRROR_Y)
@@ -57,16 +59,16 @@ def draw(sheet, labels=True):
         left = dummy.gate[0] if first is None else strips[first][0]
         pen.rect("Metal1", left, RAIL - 0.1, strips[last][2], dummy.gate[3])
 
-    # one gate bar on the mirror node over both halves and xmrst
+    # join the mirror gates in one bar
     mirror_bar = pen.rect("Metal1", half_a.gate[0], half_a.gate[1], half_b.gate[2], half_a.gate[3])
     mirror_y = midpoint(mirror_bar)[1]
 
-    # drain strips and the copy each belongs to
+    # name the copy of each drain strip
     columns = [(2 + 2 * k, name) for k, name in enumerate(PATTERN[:10])]
     columns += [(22, "rst")]
     columns += [(24 + 2 * k, name) for k, name in enumerate(PATTERN[10:])]
 
-    # cascode row: a two-finger unit over each drain strip, its source in the middle
+    # place a two-finger cascode over each drain strip, its source in the middle
     units = []
     for number, name in columns:
         if name == "rst":
@@ -78,7 +80,7 @@ def draw(sheet, labels=True):
     oxide_over(pen, [left_dummy, half_a, xmrst, off, half_b, right_dummy]
                + [unit for _, _, unit in units] + dummies)
 
-    # cascode dummies on VSS through the mirror dummies' outer strips
+    # tie the cascode dummies to VSS through the mirror dummies' outer strips
     for dummy, number in zip(dummies, (0, 44)):
         outer = strips[number]
         pen.rect("Metal1", outer[0], MIRROR_Y + 2, outer[2], dummy.bottom)
@@ -86,12 +88,12 @@ def draw(sheet, labels=True):
         pen.rect("Metal1", dummy.strips[0][0], dummy.top + 0.2, dummy.strips[-1][2], dummy.top + 0.4)
         pen.extend([dummy.strips[1]], dummy.gate[1])
 
-    # one gate bar on IREF over the cascodes
+    # join the cascode gates in one bar
     first_unit, last_unit = units[0][2], units[-1][2]
     iref_bar = pen.rect("Metal1", strip_x(1) - 0.3, first_unit.gate[1], last_unit.gate[2], first_unit.gate[3])
     iref_bar_y = midpoint(iref_bar)[1]
 
-    # each mirror drain up to its cascode's source, then onto the copy's own track
+    # take each mirror drain up to its cascode's source and onto the copy's track
     drain_y, cascode_middle = MIRROR_Y + 1.0, CASCODE_Y + 1.0
     spans = {}
     for number, name, unit in units:
@@ -104,7 +106,7 @@ def draw(sheet, labels=True):
             sheet.stack(cell, "Metal2", "Metal3", x, SOURCES[net], size=WIRE)
             spans.setdefault(net, []).append(x)
 
-        # cascode drains up to the output tracks
+        # take the cascode drains up to the output tracks
         output = CASCODE[name]
         drains = unit.strips[0::2] if name != "rst" else unit.strips[1:]
         for strip in drains:
@@ -117,7 +119,7 @@ def draw(sheet, labels=True):
         if net in SOURCES:
             pen.hwire("Metal3", min(xs), max(xs), SOURCES[net])
 
-    # mirror gate and cascode gate up to their tracks between the columns
+    # bring both gate bars up to their tracks between the columns
     riser_x = strip_x(2) + PITCH / 2
     sheet.stack(cell, "Metal1", "Metal2", riser_x, mirror_y, size=WIRE)
     pen.vwire("Metal2", riser_x, mirror_y, OUTPUTS["mirror"])
@@ -126,7 +128,7 @@ def draw(sheet, labels=True):
     pen.vwire("Metal2", strip_x(1), iref_bar_y, IREF_Y)
     sheet.stack(cell, "Metal2", "Metal3", strip_x(1), IREF_Y, size=WIRE)
 
-    # disable switches under the VDD rail, beside the output pins
+    # place the output switches under the VDD rail, beside the pins
     switches = {}
     for net, number in SWITCHES.items():
         switch = pmos(pen, 1, 0.4, 1, strip_x(number) - 0.93, SWITCH_Y, gate="bottom")
@@ -144,7 +146,7 @@ def draw(sheet, labels=True):
     sheet.stack(cell, "Metal1", "Metal3", en_x, midpoint(en_bar)[1], size=WIRE)
     pen.vwire("Metal3", en_x, EN_Y, midpoint(en_bar)[1])
 
-    # enable inverter by the EN pin
+    # place the enable inverter by the EN pin
     en_p = pmos(pen, 2, 0.4, 1, 3.05, SWITCH_Y, gate="bottom")
     en_n = nmos(pen, 1, 0.45, 1, 3.0, MIRROR_Y)
     pen.extend([en_p.strips[0]], VDD_Y + 0.1)
@@ -162,7 +164,7 @@ def draw(sheet, labels=True):
         sheet.stack(cell, "Metal1", "Metal2", enb_x, device.middle, size=WIRE)
     pen.vwire("Metal2", enb_x, en_n.middle, en_p.middle)
 
-    # disable switches of IREF and the mirror node, gates on enb
+    # place the switches of IREF and the mirror node, gates on enb
     off_iref = nmos(pen, 4, 0.45, 1, 6.0, MIRROR_Y)
     off_mirror = nmos(pen, 2, 0.45, 1, 9.0, MIRROR_Y)
     oxide_over(pen, [en_n, off_iref, off_mirror])
@@ -180,18 +182,17 @@ def draw(sheet, labels=True):
     pen.vwire("Metal3", mirror_x, off_mirror.middle, OUTPUTS["mirror"])
     spans["mirror"].append(mirror_x)
 
-    # cascode resistor, both ends at its foot
+    # place the cascode resistor, both ends at its foot
     stripe = wide_stripe(308, RES_BENDS, 2.0)
     resistor = sheet.place(cell, sheet.device("rppd", w="2u", l=size(stripe), b=RES_BENDS), RES_X, MIRROR_Y)
     iref_end, mirror_end = (midpoint(box) for box in sorted(sheet.shapes(resistor, "Metal1")))
-    assert mirror_end[0] < RES_X + wide_serpentine_width(RES_BENDS, 2.0)
     sheet.stack(cell, "Metal1", "Metal2", *iref_end, size=WIRE)
     pen.vwire("Metal2", iref_end[0], iref_end[1], IREF_Y)
     sheet.stack(cell, "Metal2", "Metal3", iref_end[0], IREF_Y, size=WIRE)
     sheet.stack(cell, "Metal1", "Metal3", *mirror_end, size=WIRE)
     pen.vwire("Metal3", mirror_end[0], mirror_end[1], OUTPUTS["mirror"])
 
-    # tracks: IREF and EN from the left edge, the outputs to the right edge
+    # run IREF and EN from the left edge and the outputs to the right edge
     pen.hwire("Metal3", WIRE / 2, strip_x(1), IREF_Y)
     pen.hwire("Metal3", WIRE / 2, en_x, EN_Y)
     pen.hwire("Metal3", min(spans["mirror"]), max(spans["mirror"]), OUTPUTS["mirror"])
