@@ -2,17 +2,17 @@
 .subckt vcm IB VCM AMP VREFL VREFH REP REPSENSE VDD VSS
 
 * bias input
-xmib IB IB VDD VDD sg13_hv_pmos w=120u l=2u ng=6 ; holds IB near VDD - 0.8 V
-xmpn nb IB VDD VDD sg13_hv_pmos w=30u l=2u ; 2.5 uA
+xmib IB IB VDD VDD sg13_hv_pmos w=120u l=2u ng=8 ; holds IB near VDD - 0.8 V, 15 um fingers for LU.a
+xmpn nb IB VDD VDD sg13_hv_pmos w=30u l=2u ng=2 ; 2.5 uA
 xmnb nb nb VSS VSS sg13_hv_nmos w=5u l=2u
 
 * sink reference, degenerated like the sink
-xmpd nd IB VDD VDD sg13_hv_pmos w=120u l=2u ng=6 ; 10 uA, charges the sink filter fast at start
+xmpd nd IB VDD VDD sg13_hv_pmos w=120u l=2u ng=8 ; 10 uA, charges the sink filter fast at start
 xmnd nd nd snd VSS sg13_hv_nmos w=20u l=2u ng=2
 xrnd snd VSS VSS rppd w=1u l=115u b=0 ; 30 kOhm
 
 * divider
-xmdiv dtop IB VDD VDD sg13_hv_pmos w=100u l=0.4u ng=5 ; opens when IB stops, 2 mV of tap error
+xmdiv dtop IB VDD VDD sg13_hv_pmos w=100u l=0.4u ng=10 ; opens when IB stops, 2 mV of tap error
 xrd1 dtop d1 VSS rppd w=0.5u l=231u ; 120 kOhm units, 2.75 uA at 3.3 V
 xrd2 d1 VREFH VSS rppd w=0.5u l=231u
 xrd3 VREFH d3 VSS rppd w=0.5u l=231u
@@ -23,11 +23,13 @@ xrd7 d6 d7 VSS rppd w=0.5u l=231u
 xrd8 d7 VREFL VSS rppd w=0.5u l=231u
 xrd9 VREFL d9 VSS rppd w=0.5u l=231u
 xrd10 d9 VSS VSS rppd w=0.5u l=231u
+xrdd1 VSS VSS VSS rppd w=0.5u l=231u ; dummies at the array's ends
+xrdd2 VSS VSS VSS rppd w=0.5u l=231u
 
 * replica servo amplifier
 * The replica output REP and the servo input REPSENSE are joined at the top level, so a bench can
 * open this loop too. A PMOS pair, because its output sits a PMOS gate-source voltage below mid-rail.
-xmtail tail IB VDD VDD sg13_hv_pmos w=48u l=2u ng=2 ; 4 uA
+xmtail tail IB VDD VDD sg13_hv_pmos w=48u l=2u ng=4 ; 4 uA
 xmina oa mid tail tail sg13_hv_pmos w=20u l=2u ng=2
 xminb gr REPSENSE tail tail sg13_hv_pmos w=20u l=2u ng=2
 xmlda oa oa VSS VSS sg13_hv_nmos w=4u l=4u
@@ -35,8 +37,8 @@ xmldb gr oa VSS VSS sg13_hv_nmos w=4u l=4u
 xccomp gr VSS cap_cmim w=25.8u l=25.8u ; 1 pF
 
 * replica follower, one twentieth of the output follower
-xmrsrc REP IB VDD VDD sg13_hv_pmos w=60u l=2u ng=3 ; 5 uA
-xmrep rd gr REP REP sg13_hv_pmos w=80u l=1u ng=4
+xmrsrc REP IB VDD VDD sg13_hv_pmos w=60u l=2u ng=4 ; 5 uA, drawn among xmsrc's 15 um fingers
+xmrep rd gr REP REP sg13_hv_pmos w=80u l=1u ng=5 ; the follower's 16 um finger
 xmrd rd rd VSS VSS sg13_hv_nmos w=5u l=1u ; copies the shunt gate voltage
 
 * mid-rail filter, three sections of 22 MOhm and 60 pF (120 Hz each)
@@ -54,7 +56,7 @@ xrfa8 fa7 fa8 VSS rppd w=0.5u l=3840u b=0
 xrfa9 fa8 fa9 VSS rppd w=0.5u l=3840u b=0
 xrfa10 fa9 fa10 VSS rppd w=0.5u l=3840u b=0
 xrfa11 fa10 f1 VSS rppd w=0.5u l=3840u b=0
-xcf1 f1 VSS cap_cmim w=200u l=200u ; 60 pF
+xcf1 f1 VSS cap_cmim w=200u l=200u ; 60 pF, drawn as 4 x 4 units of 50 um (MIM.g)
 xrfb1 f1 fb1 VSS rppd w=0.5u l=3840u b=0
 xrfb2 fb1 fb2 VSS rppd w=0.5u l=3840u b=0
 xrfb3 fb2 fb3 VSS rppd w=0.5u l=3840u b=0
@@ -85,7 +87,7 @@ xrnf1 nd nf1 VSS rppd w=0.5u l=3840u b=0
 xrnf2 nf1 nf2 VSS rppd w=0.5u l=3840u b=0
 xrnf3 nf2 nf3 VSS rppd w=0.5u l=3840u b=0
 xrnf4 nf3 nbf VSS rppd w=0.5u l=3840u b=0
-xcnf nbf VSS cap_cmim w=115u l=115u ; 20 p
+xcnf nbf VSS cap_cmim w=115u l=115u ; 20 p, 2 x 2 units of 57.5 um
 
 * sink bias bypass
 * Shorts the sink filter while its output is more than n UT ln 24 below the reference, which
@@ -104,11 +106,12 @@ xbypass nd sfon nbf VSS sg13_hv_nmos w=4u l=1u
 * A flipped PMOS follower: its drain node X and the shunt device sit on VSS, and its body on VCM,
 * so neither the supply nor the body moves the gate-source voltage. The source and the shunt drive
 * AMP, which the top level ties to VCM, so a bench can open the loop between the two pins.
-xmfol x gin VCM VCM sg13_hv_pmos w=1600u l=1u ng=80 ; 100 uA in weak inversion, 2 nV at 100 kHz
+xmfol x gin VCM VCM sg13_hv_pmos w=1600u l=1u ng=100 ; 100 uA in weak inversion, 2 nV at 100 kHz
+* Drawn as two halves of 50 fingers on either side of the replica, 16 um each for LU.a.
 xmsink x nbf sx VSS sg13_hv_nmos w=200u l=2u ng=20 ; 100 uA
 xrsink sx VSS VSS rppd w=2u l=23u b=0 ; 3 kOhm, cuts the sink's and its gate's noise sevenfold
 xmshunt AMP x VSS VSS sg13_hv_nmos w=20u l=1u ng=2 ; 20 uA, narrow so X sits high enough for the sink
-xmsrc AMP IB VDD VDD sg13_hv_pmos w=1440u l=2u ng=72 ; 120 uA
+xmsrc AMP IB VDD VDD sg13_hv_pmos w=1440u l=2u ng=96 ; 120 uA, two halves of 48 fingers round xmrsrc
 xcx x VSS cap_cmim w=115u l=115u ; 20 p, dominant pole, near 90 deg with the channel's load
 
 * filter output shifted up like the replica
@@ -135,11 +138,11 @@ xhinn whon who hsink VSS sg13_hv_nmos w=1u l=1u
 xhins hsink nb VSS VSS sg13_hv_nmos w=1u l=2u ; starves the inverter while the bias is off
 
 * filter precharge, 40 uA into each capacitor towards the window
-xpu1 pu1 IB VDD VDD sg13_hv_pmos w=480u l=2u ng=24
+xpu1 pu1 IB VDD VDD sg13_hv_pmos w=480u l=2u ng=32
 xpus1 f1 wlo pu1 VDD sg13_hv_pmos w=4u l=2u
-xpu2 pu2 IB VDD VDD sg13_hv_pmos w=480u l=2u ng=24
+xpu2 pu2 IB VDD VDD sg13_hv_pmos w=480u l=2u ng=32
 xpus2 gin wlo pu2 VDD sg13_hv_pmos w=4u l=2u
-xpu3 pu3 IB VDD VDD sg13_hv_pmos w=480u l=2u ng=24
+xpu3 pu3 IB VDD VDD sg13_hv_pmos w=480u l=2u ng=32
 xpus3 f2 wlo pu3 VDD sg13_hv_pmos w=4u l=2u
 xpd1 pd1 nb VSS VSS sg13_hv_nmos w=80u l=2u ng=8
 xpds1 f1 whon pd1 VSS sg13_hv_nmos w=4u l=2u
@@ -148,9 +151,4 @@ xpds2 gin whon pd2 VSS sg13_hv_nmos w=4u l=2u
 xpd3 pd3 nb VSS VSS sg13_hv_nmos w=80u l=2u ng=8
 xpds3 f2 whon pd3 VSS sg13_hv_nmos w=4u l=2u
 
-* wire loads
-xwvcm VCM VSS cparasitic c=100f
-xwx x VSS cparasitic c=50f
-xwgin gin VSS cparasitic c=30f
-xwmid mid VSS cparasitic c=20f
 .ends

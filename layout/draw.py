@@ -321,3 +321,43 @@ def gate_to(pen, device, x):
     """Run a device's gate bar out to x in Metal1."""
     x1, y1, x2, y2 = device.gate
     return pen.rect("Metal1", min(x1, x), y1, max(x2, x), y2)
+
+
+# cmim arrays on one bottom plate
+def cmim_array(pen, x, y, side, columns, rows):
+    """Square cmim units of side um in columns x rows from (x, y), MIM_PLATE apart so that their Metal5 merges.
+
+    Each row seam gets a TopMetal1 bar over the whole width, because a narrower bridge leaves notches (TM1.b).
+    Returns the outline of the MIM units.
+    """
+    unit = pen.sheet.device("cmim", w=size(side), l=size(side))
+    pitch = side + MIM_PLATE
+    for column in range(columns):
+        for row in range(rows):
+            pen.sheet.place(pen.cell, unit, x + column * pitch, y + row * pitch)
+    right, top = x + columns * pitch - MIM_PLATE, y + rows * pitch - MIM_PLATE
+    for row in range(1, rows):
+        seam = y + row * pitch - MIM_PLATE / 2
+        pen.rect("TopMetal1", x + 4.4, seam - 2.5, right - 4.4, seam + 2.5)
+    if rows == 1:
+        for column in range(1, columns):
+            seam = x + column * pitch - MIM_PLATE / 2
+            pen.rect("TopMetal1", seam - 2.5, y + 4.4, seam + 2.5, top - 4.4)
+    return x, y, right, top
+
+
+# rppd serpentines in series
+def rppd_string(pen, x, y, count, total, bends, gap=1.0):
+    """count bent rppd units of total um each, 0.5 um wide, left to right from (x, y), ends at the foot.
+
+    Each unit's right end is joined to the next unit's left end in Metal1. Returns the two free ends' centres.
+    """
+    device = pen.sheet.device("rppd", w="0.5u", l=size(stripe(total, bends)), b=bends)
+    pitch = serpentine_width(bends) + gap
+    ends = []
+    for index in range(count):
+        body = pen.sheet.place(pen.cell, device, x + index * pitch, y)
+        ends.append(sorted(pen.sheet.shapes(body, "Metal1")))
+    for (_, right), (left, _) in zip(ends, ends[1:]):
+        pen.rect("Metal1", right[0], max(right[1], left[1]), left[2], min(right[3], left[3]))
+    return midpoint(ends[0][0]), midpoint(ends[-1][1])
