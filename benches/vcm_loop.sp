@@ -21,6 +21,11 @@ iprobe_vcm 0 vcm_drive dc 0 ac 0
 .control
 set num_threads=1
 
+* operating point, VCM against half the supply
+op
+let vcm_offset_mv = 1000*(v(vcm)-v(vdd)/2)
+echo "vcm_offset_mv = $&vcm_offset_mv"
+
 * voltage injection
 alter @vprobe_vcm[acmag]=1
 ac dec 20 10 1g

@@ -16,6 +16,7 @@ FILTER_BENDS = 19           # 2 MOhm units of 20 stripes, 191 um tall
 DIVIDER_BENDS = 3
 DIVIDER = ["dtop", "d1", "VREFH", "d3", "d4", "mid", "d6", "d7", "VREFL", "d9", "VSS"]
 DIVIDER_ORDER = [1, 10, 3, 8, 5, 6, 7, 4, 9, 2]   # VREFH and VREFL pairs centred, tap off by 0.2 unit
+QUIET = ["gr", "f1", "f2", "gin", "mid"]          # filter nodes and the servo input, shielded in every channel
 
 
 def width(net):
@@ -37,11 +38,27 @@ class Channel:
         self.taps.append((net, x, y, layer))
 
     def lay(self, bottom, extra=()):
-        nets = sorted({tap[0] for tap in self.taps} | set(extra))
+        """Stack the tracks from bottom; each quiet net lies between two VSS shields, apart from the others.
+
+        A filter node beside another over a few hundred um couples some 100 fF past its section, which is
+        0.2 % of its capacitor and undoes the filter above a few kHz.
+        """
+        nets = {tap[0] for tap in self.taps} | set(extra)
+        quiet = [net for net in QUIET if net in nets]
+        others = sorted(nets - set(quiet))
+        share = len(others) // (len(quiet) + 1) if quiet else 0
+        order = []
+        for index, net in enumerate(quiet):
+            order += others[index * share:(index + 1) * share] + ["shield", net, "shield"]
+        order += others[len(quiet) * share:]
         level = bottom
-        for net in nets:
-            self.y[net] = level + width(net) / 2
-            level += width(net) + TRACK_GAP
+        self.shields = []
+        for net in order:
+            if net == "shield":
+                self.shields.append(level + WIRE / 2)
+            else:
+                self.y[net] = level + width(net) / 2
+            level += (WIRE if net == "shield" else width(net)) + TRACK_GAP
         self.bottom, self.top = bottom, level
         return level
 
@@ -94,6 +111,14 @@ class Channel:
             if len(ends) < 2:
                 raise ValueError(f"{self.name}: {net} has one connection")
             self.pen.hwire("Metal2", min(ends), max(ends), self.y[net], width(net))
+
+        # shields from the quiet nets' first landing to the VSS spine
+        if not self.shields:
+            return
+        start = min(min(self.xs[net]) for net in QUIET if net in self.xs) - 1.0
+        for y in self.shields:
+            self.pen.hwire("Metal2", start, spines["VSS"], y)
+            self.pen.sheet.stack(self.pen.cell, "Metal2", "Metal4", spines["VSS"], y, size=0.6)
 
 
 class Row:
@@ -343,7 +368,9 @@ def draw(sheet, labels=True):
         for net in channel.xs:
             seen.setdefault(net, []).append(channel)
     shared = [net for net, found in seen.items() if len(found) > 1 and net not in PINS + ["VDD", "VSS"]]
-    order = ["VSS", "VDD"] + sorted(shared) + PINS[::-1]
+    rest = sorted(net for net in shared if net not in QUIET)
+    order = ["gr", "VSS", "f1", "VDD", "f2"] + rest[:len(rest) // 2] + ["mid"] * ("mid" in shared) \
+        + rest[len(rest) // 2:] + ["gin"] + PINS[::-1]
     spines, x = {}, right + 3.0
     for net in order:
         x += width(net) / 2 if net in WIDE else 0.3
@@ -356,7 +383,7 @@ def draw(sheet, labels=True):
     for net in order:
         ys = [channel.y[net] for channel in seen[net]]
         if net == "VSS":
-            ys.append(RAIL / 2)
+            ys += [RAIL / 2] + [y for channel in channels for y in channel.shields]
         if net == "VDD":
             ys.append(height - RAIL / 2)
         if net in pin_y:
