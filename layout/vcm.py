@@ -12,11 +12,11 @@ WELL_GAP = 2.6              # added between well groups, keeps the wells 2.3 um 
 CLEAR = 0.3                 # Metal3 edge to edge in the riser check, above the 0.21 um rule
 WIDE = {"VDD": 2.0, "VSS": 2.0, "VCM": 2.0, "AMP": 2.0, "IB": 1.2}
 PINS = ["VREFH", "VREFL", "REPSENSE", "REP", "AMP", "VCM"]   # right edge, top to bottom
-FILTER_BENDS = 19           # 2 MOhm units of 20 stripes, 191 um tall
+FILTER_BENDS = 15           # 2 MOhm units of 16 stripes, 239 um tall
 DIVIDER_BENDS = 3
 DIVIDER = ["dtop", "d1", "VREFH", "d3", "d4", "mid", "d6", "d7", "VREFL", "d9", "VSS"]
 DIVIDER_ORDER = [1, 10, 3, 8, 5, 6, 7, 4, 9, 2]   # VREFH and VREFL pairs centred, tap off by 0.2 unit
-QUIET = ["gr", "f1", "f2", "gin", "mid"]          # filter nodes and the servo input, shielded in every channel
+QUIET = ["gr", "f1", "f2", "gin", "mid", "nbf"]   # filter nodes and the servo input, shielded in every channel
 
 
 def width(net):
@@ -189,6 +189,9 @@ def shifted(sheet, cell, device, x, y, rotation=0):
     return instance
 
 
+DROPS = []
+
+
 def cap(pen, channel, x, y, side, columns, rows, net, top_x, vss_x):
     """A cmim array with its top plate and its Metal5 bottom plate taken down to channel on Metal4."""
     sheet, cell = pen.sheet, pen.cell
@@ -205,6 +208,10 @@ def cap(pen, channel, x, y, side, columns, rows, net, top_x, vss_x):
     sheet.stack(cell, "Metal4", "Metal5", vss_x, y - 3.2, size=0.6)
 
     for wire_x, top, wire_net in ((top_x, exit_y, net), (vss_x, y - 3.2, "VSS")):
+        for other_x, low, high in DROPS:
+            if abs(other_x - wire_x) < 1.3 and low < top + 0.6 and channel.y[wire_net] < high + 0.6:
+                raise ValueError(f"Metal4 drop of {wire_net} at {wire_x:.2f} meets one at {other_x:.2f}")
+        DROPS.append((wire_x, channel.y[wire_net], top))
         pen.vwire("Metal4", wire_x, channel.y[wire_net], top, 0.6)
         sheet.stack(cell, "Metal2", "Metal4", wire_x, channel.y[wire_net], size=0.6)
         channel.point(wire_net, wire_x)
@@ -340,24 +347,24 @@ def draw(sheet, labels=True):
         upper.add(first, start[0], start[1], "Metal1")
         upper.add(last, end[0], end[1], "Metal1")
         x += count * (serpentine_width(FILTER_BENDS) + 1.0) + 1.0
-    right = max(right, x)
-    band_top = band + stripe(3840, FILTER_BENDS) + 2.0
+    boxes = []
+
+    # sink filter and dominant pole capacitors beside the strings, servo compensation above the divider
+    unit_side = 57.5
+    unit_pitch = 2 * unit_side + MIM_PLATE
+    for index, net in enumerate(("nbf", "x")):
+        y = band + 4.0 + index * (unit_pitch + 6.0)
+        boxes.append(cap(pen, upper, x + 5.0, y, unit_side, 2, 2, net, x + 21.0 + 12 * index, x + 27.0 + 12 * index))
+    boxes.append(cap(pen, upper, 3.0, band + 66.0, 25.8, 1, 1, "gr", 8.0, 18.0))
+    right = max([right, x] + [box[2] + 2.0 for box in boxes])
+    band_top = max([band + stripe(3840, FILTER_BENDS) + 2.0] + [box[3] + 2.6 for box in boxes])
 
     # filter capacitors, 16 units of 50 um each
     caps_y = band_top + 5.0
     side, pitch = 50.0, 4 * 50.0 + 3 * MIM_PLATE
-    boxes = []
     for index, net in enumerate(("f1", "f2", "gin")):
         x = 3.0 + index * (pitch + 8.0)
         boxes.append(cap(pen, upper, x, caps_y, side, 4, 4, net, x + 2.0, x + 11.0))
-
-    # sink filter, dominant pole and servo compensation capacitors above them
-    small_y = caps_y + pitch + 6.0
-    unit_pitch = 2 * 57.5 + MIM_PLATE
-    for index, (net, units, unit_side) in enumerate((("nbf", 2, 57.5), ("x", 2, 57.5), ("gr", 1, 25.8))):
-        x = 3.0 + index * (unit_pitch + 8.0)
-        offsets = (5.0, 15.0) if units == 1 else (20.0 + 3 * index, 16.0 + 3 * index)
-        boxes.append(cap(pen, upper, x, small_y, unit_side, units, units, net, x + offsets[0], x + offsets[1]))
     upper.rise()
     right = max([right] + [box[2] + 2.0 for box in boxes])
     height = max(box[3] for box in boxes) + 3.0 + RAIL
@@ -369,8 +376,9 @@ def draw(sheet, labels=True):
             seen.setdefault(net, []).append(channel)
     shared = [net for net, found in seen.items() if len(found) > 1 and net not in PINS + ["VDD", "VSS"]]
     rest = sorted(net for net in shared if net not in QUIET)
-    order = ["gr", "VSS", "f1", "VDD", "f2"] + rest[:len(rest) // 2] + ["mid"] * ("mid" in shared) \
-        + rest[len(rest) // 2:] + ["gin"] + PINS[::-1]
+    third = len(rest) // 3
+    order = ["gr", "VSS", "f1", "VDD", "f2"] + rest[:third] + ["mid"] * ("mid" in shared) + rest[third:2 * third] \
+        + ["nbf"] + rest[2 * third:] + ["gin"] + PINS[::-1]
     spines, x = {}, right + 3.0
     for net in order:
         x += width(net) / 2 if net in WIDE else 0.3
