@@ -23,6 +23,11 @@ def width(net):
     return WIDE.get(net, WIRE)
 
 
+def half(net):
+    """Half the width of a net's risers."""
+    return 0.4 if net in WIDE else WIRE / 2
+
+
 class Channel:
     """Metal2 tracks, one a net, fed by Metal3 risers from the row below and the passives above."""
 
@@ -63,22 +68,17 @@ class Channel:
         return level
 
     def wires(self):
-        found = []
-        for net, x, y, layer in self.taps:
-            track = self.y[net]
-            half = 0.4 if net in WIDE else WIRE / 2
-            found.append((net, x, min(y, track) - half, max(y, track) + half, half))
-        return found
+        return [(net, x, min(y, self.y[net]) - half(net), max(y, self.y[net]) + half(net), half(net))
+                for net, x, y, _ in self.taps]
 
     def rise(self):
         """Draw every riser and check that no two Metal3 wires come closer than CLEAR."""
         for net, x, y, layer in self.taps:
-            track = self.y[net]
-            half = 0.4 if net in WIDE else WIRE / 2
-            self.pen.vwire("Metal3", x, y, track, 2 * half)
+            track, size = self.y[net], 2 * half(net)
+            self.pen.vwire("Metal3", x, y, track, size)
             if layer != "Metal3":
-                self.pen.sheet.stack(self.pen.cell, layer, "Metal3", x, y, size=2 * half)
-            self.pen.sheet.stack(self.pen.cell, "Metal2", "Metal3", x, track, size=2 * half)
+                self.pen.sheet.stack(self.pen.cell, layer, "Metal3", x, y, size=size)
+            self.pen.sheet.stack(self.pen.cell, "Metal2", "Metal3", x, track, size=size)
             self.xs.setdefault(net, []).append(x)
         self.check(self.wires())
 
@@ -86,8 +86,8 @@ class Channel:
         """The first x from x on where a landing on net's track clears every riser and landing."""
         taken = self.wires() + self.pads
         y = self.y[net]
-        while any(y - 0.3 < high + CLEAR and low < y + 0.3 + CLEAR and abs(x - other_x) < 0.3 + half + CLEAR + 0.01
-                  for _, other_x, low, high, half in taken):
+        while any(y - 0.3 < high + CLEAR and low < y + 0.3 + CLEAR and abs(x - other_x) < 0.3 + other + CLEAR + 0.01
+                  for _, other_x, low, high, other in taken):
             x += 0.2
         return round(x, 3)
 
@@ -98,11 +98,11 @@ class Channel:
 
     def check(self, wires):
         wires = wires + self.pads
-        for index, (net, x, low, high, half) in enumerate(wires):
-            for other, x2, low2, high2, half2 in wires[index + 1:]:
+        for index, (net, x, low, high, size) in enumerate(wires):
+            for other, x2, low2, high2, size2 in wires[index + 1:]:
                 if other == net and abs(x - x2) < 1e-6:
                     continue
-                if low < high2 + CLEAR and low2 < high + CLEAR and abs(x - x2) < half + half2 + CLEAR:
+                if low < high2 + CLEAR and low2 < high + CLEAR and abs(x - x2) < size + size2 + CLEAR:
                     raise ValueError(f"{self.name}: Metal3 of {net} at {x:.2f} meets {other} at {x2:.2f}")
 
     def tracks(self, spines):
@@ -181,19 +181,19 @@ class Row:
         return max(device.gate[3] for device in self.devices) + 1.6
 
 
-def shifted(sheet, cell, device, x, y, rotation=0):
-    """Place a PCell turned by rotation with the lower left corner of its outline at (x, y)."""
-    instance = sheet.place(cell, device, 0, 0, rotation)
+def shifted(sheet, cell, device, x, y):
+    """Place a PCell with the lower left corner of its outline at (x, y)."""
+    instance = sheet.place(cell, device, 0, 0)
     box = sheet.bbox(instance)
     instance.transform(db.Trans(round((x - box[0]) * 1000), round((y - box[1]) * 1000)))
     return instance
 
 
-DROPS = []
+def cap(pen, channel, drops, x, y, side, columns, rows, net, top_x, vss_x):
+    """A cmim array with its top plate and its Metal5 bottom plate taken down to channel on Metal4.
 
-
-def cap(pen, channel, x, y, side, columns, rows, net, top_x, vss_x):
-    """A cmim array with its top plate and its Metal5 bottom plate taken down to channel on Metal4."""
+    drops collects the Metal4 wires of every array, so that no two come closer than 0.7 um.
+    """
     sheet, cell = pen.sheet, pen.cell
     box = cmim_array(pen, x, y, side, columns, rows)
     top_x, vss_x = channel.free(net, top_x), channel.free("VSS", vss_x)
@@ -208,10 +208,10 @@ def cap(pen, channel, x, y, side, columns, rows, net, top_x, vss_x):
     sheet.stack(cell, "Metal4", "Metal5", vss_x, y - 3.2, size=0.6)
 
     for wire_x, top, wire_net in ((top_x, exit_y, net), (vss_x, y - 3.2, "VSS")):
-        for other_x, low, high in DROPS:
+        for other_x, low, high in drops:
             if abs(other_x - wire_x) < 1.3 and low < top + 0.6 and channel.y[wire_net] < high + 0.6:
                 raise ValueError(f"Metal4 drop of {wire_net} at {wire_x:.2f} meets one at {other_x:.2f}")
-        DROPS.append((wire_x, channel.y[wire_net], top))
+        drops.append((wire_x, channel.y[wire_net], top))
         pen.vwire("Metal4", wire_x, channel.y[wire_net], top, 0.6)
         sheet.stack(cell, "Metal2", "Metal4", wire_x, channel.y[wire_net], size=0.6)
         channel.point(wire_net, wire_x)
@@ -347,15 +347,16 @@ def draw(sheet, labels=True):
         upper.add(first, start[0], start[1], "Metal1")
         upper.add(last, end[0], end[1], "Metal1")
         x += count * (serpentine_width(FILTER_BENDS) + 1.0) + 1.0
-    boxes = []
+    boxes, drops = [], []
 
     # sink filter and dominant pole capacitors beside the strings, servo compensation above the divider
     unit_side = 57.5
     unit_pitch = 2 * unit_side + MIM_PLATE
     for index, net in enumerate(("nbf", "x")):
         y = band + 4.0 + index * (unit_pitch + 6.0)
-        boxes.append(cap(pen, upper, x + 5.0, y, unit_side, 2, 2, net, x + 21.0 + 12 * index, x + 27.0 + 12 * index))
-    boxes.append(cap(pen, upper, 3.0, band + 66.0, 25.8, 1, 1, "gr", 8.0, 18.0))
+        exits = x + 21.0 + 12 * index, x + 27.0 + 12 * index
+        boxes.append(cap(pen, upper, drops, x + 5.0, y, unit_side, 2, 2, net, *exits))
+    boxes.append(cap(pen, upper, drops, 3.0, band + 66.0, 25.8, 1, 1, "gr", 8.0, 18.0))
     right = max([right, x] + [box[2] + 2.0 for box in boxes])
     band_top = max([band + stripe(3840, FILTER_BENDS) + 2.0] + [box[3] + 2.6 for box in boxes])
 
@@ -364,7 +365,7 @@ def draw(sheet, labels=True):
     side, pitch = 50.0, 4 * 50.0 + 3 * MIM_PLATE
     for index, net in enumerate(("f1", "f2", "gin")):
         x = 3.0 + index * (pitch + 8.0)
-        boxes.append(cap(pen, upper, x, caps_y, side, 4, 4, net, x + 2.0, x + 11.0))
+        boxes.append(cap(pen, upper, drops, x, caps_y, side, 4, 4, net, x + 2.0, x + 11.0))
     upper.rise()
     right = max([right] + [box[2] + 2.0 for box in boxes])
     height = max(box[3] for box in boxes) + 3.0 + RAIL
