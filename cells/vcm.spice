@@ -1,8 +1,10 @@
 * Mid-rail reference buffer
 .subckt vcm IB VCM AMP VREFL VREFH REP REPSENSE VDD VSS
+* Wide PMOS are drawn in fingers of at most 16 um, which keeps every part of their active within
+* 20 um of the well tap (LU.a), so ng gives the drawn finger count.
 
 * bias input
-xmib IB IB VDD VDD sg13_hv_pmos w=120u l=2u ng=8 ; holds IB near VDD - 0.8 V, 15 um fingers for LU.a
+xmib IB IB VDD VDD sg13_hv_pmos w=120u l=2u ng=8 ; holds IB near VDD - 0.8 V
 xmpn nb IB VDD VDD sg13_hv_pmos w=30u l=2u ng=2 ; 2.5 uA
 xmnb nb nb VSS VSS sg13_hv_nmos w=5u l=2u
 
@@ -30,7 +32,7 @@ xrdd2 VSS VSS VSS rppd w=0.5u l=231u
 * The replica output REP and the servo input REPSENSE are joined at the top level, so a bench can
 * open this loop too. A PMOS pair, because its output sits a PMOS gate-source voltage below mid-rail.
 xmtail tail IB VDD VDD sg13_hv_pmos w=48u l=2u ng=4 ; 4 uA
-xmina oa mid tail tail sg13_hv_pmos w=20u l=2u ng=2
+xmina oa mid tail tail sg13_hv_pmos w=20u l=2u ng=2 ; drawn with xminb as single fingers, ABBA
 xminb gr REPSENSE tail tail sg13_hv_pmos w=20u l=2u ng=2
 xmlda oa oa VSS VSS sg13_hv_nmos w=4u l=4u
 xmldb gr oa VSS VSS sg13_hv_nmos w=4u l=4u
@@ -107,7 +109,7 @@ xbypass nd sfon nbf VSS sg13_hv_nmos w=4u l=1u
 * so neither the supply nor the body moves the gate-source voltage. The source and the shunt drive
 * AMP, which the top level ties to VCM, so a bench can open the loop between the two pins.
 xmfol x gin VCM VCM sg13_hv_pmos w=1600u l=1u ng=100 ; 100 uA in weak inversion, 2 nV at 100 kHz
-* Drawn as two halves of 50 fingers on either side of the replica, 16 um each for LU.a.
+* xmfol is drawn as two halves of 50 fingers with the replica's well between them.
 xmsink x nbf sx VSS sg13_hv_nmos w=200u l=2u ng=20 ; 100 uA
 xrsink sx VSS VSS rppd w=2u l=23u b=0 ; 3 kOhm, cuts the sink's and its gate's noise sevenfold
 xmshunt AMP x VSS VSS sg13_hv_nmos w=20u l=1u ng=2 ; 20 uA, narrow so X sits high enough for the sink
