@@ -3,12 +3,15 @@
 
 * input capacitor, ten C_F units
 xcd sum VINT cap_cmim w=25.8u l=25.8u m=10     ; C_D = 10 p
+xcdd VINT VINT cap_cmim w=25.8u l=25.8u m=18   ; ring of dummy units round C_D, both plates on VINT
 
 * feedback resistor, trim segments at the summing node, 3.6 k a code
-xr0 sum t1 VSS rppd w=2u l=27.5u b=0           ; 3.6 k, TRIM0
-xr1 t1 t2 VSS rppd w=2u l=55.28u b=0           ; 7.2 k, TRIM1
-xr2 t2 t3 VSS rppd w=2u l=110.83u b=0          ; 14.4 k, TRIM2
-xrf t3 OUT VSS rppd w=2u l=656.4u b=0          ; 85.1 k, 85.6 k less two switches on at code 4
+* Each strip is given as drawn, stripe length and bends, which keeps its effective length: the LVS
+* deck counts a 2 um bend as 4.18 um of strip, the model as 2.35 um.
+xr0 sum t1 VSS rppd w=2u l=12.575u b=1         ; 3.6 k, TRIM0, 27.5 um of strip
+xr1 t1 t2 VSS rppd w=2u l=26.465u b=1          ; 7.2 k, TRIM1, 55.28 um
+xr2 t2 t3 VSS rppd w=2u l=25.945u b=3          ; 14.4 k, TRIM2, 110.83 um
+xrf t3 OUT VSS rppd w=2u l=26.295u b=22        ; 85.1 k, 656.4 um, 85.6 k less two switches on at code 4
 
 * trim switches, on while the pin is low
 xs0 sum gate0 t1 VCM sg13_hv_pmos w=40u l=0.4u ng=4   ; 260 to 310 ohm over the corners
@@ -43,8 +46,4 @@ xcfd sum OUT cap_cmim w=24.5u l=24.5u          ; C_FD = 0.9 p
 
 * differentiator amplifier
 xamp VCM sum AMP IBIAS VDD VSS ota_diff
-
-* wire loads
-xwsum sum VSS cparasitic c=40f
-xwout OUT VSS cparasitic c=60f
 .ends

@@ -321,3 +321,14 @@ def gate_to(pen, device, x):
     """Run a device's gate bar out to x in Metal1."""
     x1, y1, x2, y2 = device.gate
     return pen.rect("Metal1", min(x1, x), y1, max(x2, x), y2)
+
+
+# Bent rppd strips of any width
+def bend_length(width):
+    """Length the rppd model adds for each bend of a strip width um wide."""
+    return 2 / 1.85 * (width + 0.006) + 0.18
+
+
+def stripe_of(total, bends, width):
+    """Stripe length of a bent rppd of the given width with the resistance of a straight one of length total."""
+    return round((total - bends * bend_length(width)) / (bends + 1) / 0.005) * 0.005
