@@ -6,8 +6,8 @@ xcd sum VINT cap_cmim w=25.8u l=25.8u m=10     ; C_D = 10 p
 xcdd VINT VINT cap_cmim w=25.8u l=25.8u m=18   ; ring of dummy units round C_D, both plates on VINT
 
 * feedback resistor, trim segments at the summing node, 3.6 k a code
-* Each strip is given as drawn, stripe length and bends, which keeps its effective length: the LVS
-* deck counts a 2 um bend as 4.18 um of strip, the model as 2.35 um.
+* Each strip is written as drawn, with its stripe length and bends, because the LVS deck counts a 2 um
+* bend as 4.18 um of strip. The model counts 2.35 um, which gives the length noted beside each strip.
 xr0 sum t1 VSS rppd w=2u l=12.575u b=1         ; 3.6 k, TRIM0, 27.5 um of strip
 xr1 t1 t2 VSS rppd w=2u l=26.465u b=1          ; 7.2 k, TRIM1, 55.28 um
 xr2 t2 t3 VSS rppd w=2u l=25.945u b=3          ; 14.4 k, TRIM2, 110.83 um

@@ -43,7 +43,7 @@ IBIAS_LINE = 19.5
 VCM_LINE = 28.0
 
 # edges
-WIDTH, HEIGHT = 200.0, 200.0
+WIDTH = 200.0
 OUT_Y = (101.0, 105.0)        # C_FD's bottom plate to the right edge
 VSS_RISER, VDD_RISER, IBIAS_X = 190.5, 192.5, AMP_X + ota_diff.IBIAS_X
 
@@ -91,7 +91,7 @@ def draw_capacitor(sheet, pen):
 
 
 def draw_resistors(sheet, pen):
-    """R_FD as four bent rppd strips, every end but OUT along the top; returns the heads by net."""
+    """R_FD as four bent rppd strips with every end but OUT along the top; returns the ends of each."""
     x = FIELD_X
     heads = {}
     for name, length, bends in RESISTORS:
@@ -104,7 +104,7 @@ def draw_resistors(sheet, pen):
 
 
 def draw_switches(sheet, pen, heads):
-    """The trim switches over the resistor heads in a VCM well; returns their gate stacks."""
+    """The trim switches over the resistor heads, in a well of their own on VCM."""
     switches = [pmos(pen, 10, 0.4, 4, x, SWITCH_Y) for x in SWITCH_X]
     oxide_over(pen, switches)
     pen.rect("NWell", 116.6, SWITCH_Y - 0.7, 133.8, 89.3)
@@ -112,7 +112,7 @@ def draw_switches(sheet, pen, heads):
     sheet.stack(pen.cell, "Metal1", "Metal3", VCM_X, midpoint(well_tap)[1], size=0.6)
     xs0, xs1, xs2 = switches
 
-    # Strap the switches: sum and t2 high, t1 and t3 low
+    # Strap sum and t2 high, t1 and t3 low
     pen.strap([xs0.strips[1], xs0.strips[3]], HIGH, left=LOW_STACK[0] - 0.2)
     pen.strap(xs0.strips[0::2] + xs1.strips[0::2], LOW)
     pen.strap(xs1.strips[1::2] + xs2.strips[1::2], HIGH)
@@ -127,7 +127,7 @@ def draw_switches(sheet, pen, heads):
         pen.rect("Metal1", first[0], first[1], second[2], first[3])
     head_y = (sum_head[1] + sum_head[3]) / 2
 
-    # Tie each tap to its strap: t1, t2 and t3 on Metal2, the summing node over t1 on Metal3
+    # Tie each tap to its strap, the summing node on Metal3 over the t1 strap
     for x, level in ((121.8, LOW), (127.8, HIGH), (134.5, LOW)):
         sheet.via(pen.cell, "Metal1", "Metal2", x, head_y)
         pen.vwire("Metal2", x, head_y, level)
@@ -147,7 +147,7 @@ def draw_trim_logic(sheet, pen):
     """Pin inverters, gate inverters and pulls under the resistors, between a VSS and a VDD rail."""
     cell = pen.cell
 
-    # Rails: VSS along the bottom edge, VDD over the PMOS row
+    # Lay VSS along the bottom edge and VDD over the PMOS row
     for y, tap, left, right in ((0.0, "ptap1", 116.0, WIDTH), (VDD_RAIL, "ntap1", 125.0, VDD_RISER + 1.0)):
         pen.tap(tap, left + 0.3, y + 0.3, right - 0.3, y + RAIL - 0.3)
         pen.rect("Metal1", left, y, right, y + RAIL)
@@ -156,7 +156,7 @@ def draw_trim_logic(sheet, pen):
             sheet.via(cell, "Metal1", "Metal2", x, y + RAIL / 2, 2, 2)
     pen.rect("NWell", 125.0, VDD_ROW - 0.7, VDD_RISER + 1.0, VDD_RAIL + RAIL + 0.3)
 
-    # Pulls: the NMOS mirror under its PMOS feed, TRIM2 pulled up, TRIM1 and TRIM0 pulled down
+    # Place the pulls, the NMOS mirror under its PMOS feed
     pulln, pull1, pull0 = (nmos(pen, 1, 10, 1, x, NMOS_Y) for x in PULL_X)
     pullp, pull2 = (pmos(pen, 1, 10, 1, x, VDD_ROW, gate="bottom") for x in PULL_X[:2])
     pen.rect("Metal1", pulln.gate[0], pulln.gate[1], pull0.gate[2], pulln.gate[3])
@@ -167,7 +167,7 @@ def draw_trim_logic(sheet, pen):
         sheet.via(cell, "Metal1", "Metal2", reference_x, y)
     pen.vwire("Metal2", reference_x, NMOS_Y + 0.5, VDD_ROW + 0.5)
 
-    # Inverters: the pin inverter over VSS and VDD, the gate inverter over VSS and VCM
+    # Place each bit's pin inverter on VDD and its gate inverter on VCM
     pins = []
     nmos_row, vdd_row, vcm_row = [pulln, pull1, pull0], [pullp, pull2], []
     for bit, x in enumerate(BIT_X):
@@ -178,14 +178,14 @@ def draw_trim_logic(sheet, pen):
         vdd_row.append(pin_p)
         vcm_row.append(gate_p)
 
-        # TRIM from the bottom edge to both gates of the pin inverter
+        # Bring TRIM from the bottom edge to the pin inverter's gates
         pen.rect("Metal1", pin_n.gate[0], pin_n.gate[1], pin_n.gate[2], pin_p.gate[3])
         pen.rect("Metal1", x - 1.0, 7.8, pin_n.gate[2], 8.2)
         sheet.stack(cell, "Metal1", "Metal3", x - 0.8, 8.0, size=0.4)
         pen.rect("Metal3", x - 1.1, 0.0, x - 0.5, 12.2 if bit == 2 else 8.2)
         pins.append(("Metal3", (x - 1.1, 0.0, x - 0.5, 1.2)))
 
-        # trim_n from both drains to both gates of the gate inverter
+        # Join trim_n from its drains to the gate inverter's gates
         for device, y in ((pin_n, NMOS_Y + 0.5), (pin_p, VDD_ROW + 1.0)):
             sheet.via(cell, "Metal1", "Metal2", centre(device.strips[1]), y)
             pen.hwire("Metal2", centre(device.strips[1]), x + 1.3, y)
@@ -198,7 +198,7 @@ def draw_trim_logic(sheet, pen):
         pen.vwire("Metal3", gate_x - 0.4, 6.5, gate_p.gate_y)
         sheet.stack(cell, "Metal2", "Metal3", gate_x - 0.4, 6.5, size=0.4)
 
-        # gate from both drains up to the switch's Metal4 line
+        # Take the switch gate from both drains to its Metal4 line
         line_x = gate_x + 0.95
         sheet.stack(cell, "Metal1", "Metal3", line_x, NMOS_Y + 0.5, size=0.4)
         sheet.stack(cell, "Metal1", "Metal3", line_x, VCM_ROW + 1.0, size=0.4)
@@ -207,7 +207,7 @@ def draw_trim_logic(sheet, pen):
         pen.hwire("Metal4", GATE_X[bit], line_x, GATE_TURN[bit])
         pen.vwire("Metal4", GATE_X[bit], GATE_TURN[bit], 87.1)
 
-    # Sources to their rails, oxide over each row
+    # Tie the sources to their rails
     for device in nmos_row:
         pen.extend([device.strips[0]], RAIL - 0.1)
     for device in vdd_row:
@@ -224,7 +224,7 @@ def draw_trim_logic(sheet, pen):
     pen.hwire("Metal2", VCM_X, vcm_tap[0] + 0.4, VCM_LINE)
     sheet.stack(cell, "Metal2", "Metal3", VCM_X, VCM_LINE, size=0.6)
 
-    # Pull drains to their pins: TRIM0 on Metal2, TRIM1 and TRIM2 over the inverters on Metal4
+    # Join the pull drains to their pins, TRIM1 and TRIM2 on Metal4 over the inverters
     drain = centre(pull0.strips[1])
     sheet.via(cell, "Metal1", "Metal2", drain, NMOS_Y + 0.5)
     pen.hwire("Metal2", drain, BIT_X[0] - 0.8, NMOS_Y + 0.5)
@@ -235,7 +235,7 @@ def draw_trim_logic(sheet, pen):
         pen.hwire("Metal4", drain, BIT_X[bit] - 0.8, y)
         sheet.stack(cell, "Metal3", "Metal4", BIT_X[bit] - 0.8, y, size=0.4)
 
-    # IBIAS along channel B to the pull feed's gates
+    # Run IBIAS to the gates of the pull feed
     sheet.stack(cell, "Metal1", "Metal3", pull2.gate[2] - 0.8, pull2.gate_y, size=0.4)
     pen.vwire("Metal3", pull2.gate[2] - 0.8, pull2.gate_y, IBIAS_LINE)
     sheet.stack(cell, "Metal2", "Metal3", pull2.gate[2] - 0.8, IBIAS_LINE, size=0.4)
@@ -249,16 +249,16 @@ def draw(sheet, labels=True):
     pen = Pen(sheet, cell)
     ports = {}
 
-    # C_D on the left, its plate on the left edge as VINT
+    # Place C_D on the left, its plate reaching the left edge as VINT
     draw_capacitor(sheet, pen)
     ports["VINT"] = ("Metal5", (0.0, 98.0, 2.0, 102.0))
 
-    # Amplifier to the right, INN level with the exit
+    # Place the amplifier to the right, INN level with the exit
     amplifier, amplifier_ports = ota_diff.draw(sheet, labels=False)
     sheet.place(cell, amplifier, AMP_X, AMP_Y)
     inner = {name: moved(box, AMP_X, AMP_Y) for name, (layer, box) in amplifier_ports.items()}
 
-    # Summing node: exit to INN, down the strip past C_FD to the switches
+    # Run the summing node from the exit to INN, and down past C_FD to the switches
     sheet.stack(cell, "Metal2", "TopMetal1", *INN_STACK)
     inn = inner["INN"]
     pen.rect("Metal2", INN_STACK[0] - 0.3, inn[1], inn[2], inn[3])
@@ -267,7 +267,7 @@ def draw(sheet, labels=True):
     pen.rect("TopMetal1", SUM_X[0], CFD_Y + 1.0, CFD_X + 0.8, CFD_Y + CFD_SIDE - 1.0)
     sheet.stack(cell, "Metal2", "TopMetal1", *LOW_STACK)
 
-    # VCM from INP down to the switch well, the gate inverters and the bottom edge
+    # Run VCM from INP down to the switch well, the gate inverters and the bottom edge
     inp = inner["INP"]
     pen.rect("Metal2", VCM_X - 0.3, inp[1], inp[2], inp[3])
     inp_y = (inp[1] + inp[3]) / 2
@@ -275,12 +275,12 @@ def draw(sheet, labels=True):
     pen.rect("Metal3", VCM_X - 0.3, 0.0, VCM_X + 0.3, inp_y + 0.3)
     ports["VCM"] = ("Metal3", (VCM_X - 0.3, 0.0, VCM_X + 0.3, 1.2))
 
-    # Resistors, switches and the trim logic
+    # Draw the resistors, the switches and the trim logic
     heads = draw_resistors(sheet, pen)
     draw_switches(sheet, pen, heads)
     ports.update(draw_trim_logic(sheet, pen))
 
-    # OUT: C_FD's bottom plate to the right edge, xrf's far end up to it
+    # Take C_FD's bottom plate to the right edge as OUT, and xrf's far end up to it
     pen.rect("Metal5", CFD_X + CFD_SIDE, OUT_Y[0], WIDTH, OUT_Y[1])
     out_x, out_y = midpoint(heads["xrf"][0])
     sheet.stack(cell, "Metal1", "Metal3", out_x, out_y, size=0.6)
@@ -288,7 +288,7 @@ def draw(sheet, labels=True):
     sheet.stack(cell, "Metal3", "Metal5", out_x, sum(OUT_Y) / 2, 2, 2)
     ports["OUT"] = ("Metal5", (WIDTH - 2.0, OUT_Y[0], WIDTH, OUT_Y[1]))
 
-    # Supplies and IBIAS from the amplifier's rails down to the trim logic
+    # Bring the supplies and IBIAS from the amplifier down to the trim logic
     vss, vdd = inner["VSS"], inner["VDD"]
     for x, top in ((VSS_RISER, (vss[1] + vss[3]) / 2), (VDD_RISER, (vdd[1] + vdd[3]) / 2)):
         bottom = RAIL / 2 if x == VSS_RISER else VDD_RAIL + RAIL / 2

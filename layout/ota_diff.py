@@ -31,8 +31,8 @@ def pair_row(pen, x, y, order, channel, tail, risers):
     """One input pair row on a single active: dummy, two units of 15 fingers, dummy.
 
     order names the left and right unit (A is XM1, B is XM2). With an odd finger count each unit has its
-    drain at one end, so the left unit is wired mirrored: the units share a TAIL strip in the middle and
-    each dummy sits wholly on the drain at its end. Returns each unit's name and gate bar.
+    drain at one end, so the left unit is wired mirrored. The two units then share a TAIL strip in the
+    middle, and each dummy sits wholly on the drain it abuts. Returns each unit's name and gate bar.
     """
     sheet, cell = pen.sheet, pen.cell
     outer = "top" if channel == "bottom" else "bottom"
@@ -48,7 +48,7 @@ def pair_row(pen, x, y, order, channel, tail, risers):
         bar = device.gate
         pen.rect("Metal1", pair[0][0], min(edge, bar[1]), pair[1][2], max(edge, bar[3]))
 
-    # Strap sources and drains; each drain strap runs from its first unit strip to its riser
+    # Strap sources and drains, each drain strap from its first strip to its riser
     drains = {order[0]: strips[1:16:2], order[1]: strips[17:32:2]}
     members = {"TAIL": strips[2:31:2], "X1": drains["A"], "X2": drains["B"]}
     for net, offset in STRAPS.items():
@@ -109,7 +109,7 @@ def draw(sheet, labels=True):
         bars.append((y, channel, units))
         devices += placed
 
-    # Join each gate bar to its line; the stubs of one net sit 2 um either side of the bar centre
+    # Join each gate bar to its line, the stubs 1 um either side of the bar centre
     lines = {net: lower + 10 + offset for net, offset in LINES.items()}
     for y, channel, units in bars:
         for name, bar in units:
