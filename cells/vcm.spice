@@ -125,32 +125,34 @@ xmgs VSS gin gs gs sg13_hv_pmos w=16u l=1u
 * window comparator, filter below the tap
 xwl1 wld gs wls VSS sg13_hv_nmos w=4u l=1u m=4 ; 4:1 trips at n UT ln 4, about 50 mV at tt
 xwl2 wlo REP wls VSS sg13_hv_nmos w=4u l=1u
-xwlt wls nb VSS VSS sg13_hv_nmos w=1u l=2u ; 0.5 uA
+xwlt wls nb VSS VSS sg13_hv_nmos w=4u l=2u ; 2 uA, fast against the routes' 0.25 pF on wld and wlo
 xwlp1 wld wld VDD VDD sg13_hv_pmos w=1u l=4u
 xwlp2 wlo wld VDD VDD sg13_hv_pmos w=1u l=4u
 
 * window comparator, filter above the tap
 xwh1 whd REP whs VSS sg13_hv_nmos w=4u l=1u m=4
 xwh2 who gs whs VSS sg13_hv_nmos w=4u l=1u
-xwht whs nb VSS VSS sg13_hv_nmos w=1u l=2u
+xwht whs nb VSS VSS sg13_hv_nmos w=4u l=2u
 xwhp1 whd whd VDD VDD sg13_hv_pmos w=1u l=4u
 xwhp2 who whd VDD VDD sg13_hv_pmos w=1u l=4u
 xhin whon who VDD VDD sg13_hv_pmos w=1u l=1u ; inverts the high-side output
 xhinn whon who hsink VSS sg13_hv_nmos w=1u l=1u
-xhins hsink nb VSS VSS sg13_hv_nmos w=1u l=2u ; starves the inverter while the bias is off
+xhins hsink nb VSS VSS sg13_hv_nmos w=4u l=2u ; starves the inverter while the bias is off
 
-* filter precharge, 40 uA into each capacitor towards the window
-xpu1 pu1 IB VDD VDD sg13_hv_pmos w=480u l=2u ng=32
+* filter precharge, 10 uA into each capacitor towards the window
+* The capacitors slew at 0.17 V/us, so the comparators' delay overshoots the window by far less than its
+* width. At 40 uA the extracted block ran in a limit cycle of 1 V at VCM after a 10 us supply ramp.
+xpu1 pu1 IB VDD VDD sg13_hv_pmos w=120u l=2u ng=8
 xpus1 f1 wlo pu1 VDD sg13_hv_pmos w=4u l=2u
-xpu2 pu2 IB VDD VDD sg13_hv_pmos w=480u l=2u ng=32
+xpu2 pu2 IB VDD VDD sg13_hv_pmos w=120u l=2u ng=8
 xpus2 gin wlo pu2 VDD sg13_hv_pmos w=4u l=2u
-xpu3 pu3 IB VDD VDD sg13_hv_pmos w=480u l=2u ng=32
+xpu3 pu3 IB VDD VDD sg13_hv_pmos w=120u l=2u ng=8
 xpus3 f2 wlo pu3 VDD sg13_hv_pmos w=4u l=2u
-xpd1 pd1 nb VSS VSS sg13_hv_nmos w=80u l=2u ng=8
+xpd1 pd1 nb VSS VSS sg13_hv_nmos w=20u l=2u ng=2
 xpds1 f1 whon pd1 VSS sg13_hv_nmos w=4u l=2u
-xpd2 pd2 nb VSS VSS sg13_hv_nmos w=80u l=2u ng=8
+xpd2 pd2 nb VSS VSS sg13_hv_nmos w=20u l=2u ng=2
 xpds2 gin whon pd2 VSS sg13_hv_nmos w=4u l=2u
-xpd3 pd3 nb VSS VSS sg13_hv_nmos w=80u l=2u ng=8
+xpd3 pd3 nb VSS VSS sg13_hv_nmos w=20u l=2u ng=2
 xpds3 f2 whon pd3 VSS sg13_hv_nmos w=4u l=2u
 
 .ends

@@ -242,14 +242,14 @@ def draw(sheet, labels=True):
     row.add(4, 1, 1, "nd", "sfon", "nbf")                   # xbypass
     row.add(4, 1, 4, "wld", "gs", "wls")                    # xwl1
     row.add(4, 1, 1, "wlo", "REP", "wls")                   # xwl2
-    row.add(1, 2, 1, "wls", "nb", "VSS")                    # xwlt
+    row.add(4, 2, 1, "wls", "nb", "VSS")                    # xwlt
     row.add(4, 1, 4, "whd", "REP", "whs")                   # xwh1
     row.add(4, 1, 1, "who", "gs", "whs")                    # xwh2
-    row.add(1, 2, 1, "whs", "nb", "VSS")                    # xwht
+    row.add(4, 2, 1, "whs", "nb", "VSS")                    # xwht
     row.add(1, 1, 1, "whon", "who", "hsink")                # xhinn
-    row.add(1, 2, 1, "hsink", "nb", "VSS")                  # xhins
+    row.add(4, 2, 1, "hsink", "nb", "VSS")                  # xhins
     for index, node in ((1, "f1"), (2, "gin"), (3, "f2")):
-        row.add(10, 2, 8, f"pd{index}", "nb", "VSS")        # xpd
+        row.add(10, 2, 2, f"pd{index}", "nb", "VSS")        # xpd
         row.add(4, 2, 1, node, "whon", f"pd{index}")        # xpds
     right = row.x
     level = low.lay(row.finish() + 1.0)
@@ -270,7 +270,7 @@ def draw(sheet, labels=True):
     row.add(15, 2, 4, "REP", "IB", "VDD")                   # xmrsrc
     row.add(15, 2, 48, "AMP", "IB", "VDD")                  # xmsrc, second half
     for index in (1, 2, 3):
-        row.add(15, 2, 32, f"pu{index}", "IB", "VDD")       # xpu
+        row.add(15, 2, 8, f"pu{index}", "IB", "VDD")        # xpu
     right = max(right, row.x)
     level = high.lay(row.finish() + 1.0)
     high.rise()
