@@ -16,7 +16,7 @@ def draw(sheet, labels=True):
     width = 292.0                              # attenuator, two gate filters, risers, xcz and the trunks
     caps_bottom = 40.0                         # a 30 um reset band and seven tracks of channel B
     caps_top = caps_bottom + 2 * (57.5 + MIM_PLATE)
-    band_top = caps_top + 48.0                 # six tracks of channel A and the 41 um loop filter
+    band_top = caps_top + 108.0                # six tracks of channel A and the 101 um loop filter
     height = band_top + RAIL
     track_b = {name: caps_bottom - 2.2 - step for step, name in
                enumerate(["gn", "gp", "gaten", "gatep", "qrep", "vcm", "vdd"])}
@@ -499,10 +499,10 @@ def draw(sheet, labels=True):
     pen.hwire("Metal2", tail_x, xnbh.x(1), xnbh.middle)
     pen.riser(tail_x, xnbh.middle, tailbh_y, "Metal2", "Metal1")
 
-    # loop filter, mirror load on VDD to the right of the input pair
-    load_y = band_top - 6.4
-    xpm1 = pmos(pen, 5.6, 28, 1, loop_x + 60.0, load_y, gate="bottom")
-    xpm2 = pmos(pen, 5.6, 28, 1, loop_x + 90.5, load_y, gate="bottom")
+    # loop filter, mirror load on VDD across the top of its column
+    load_y = band_top - 12.0
+    xpm1 = pmos(pen, 11.2, 56, 1, loop_x + 10.0, load_y, gate="bottom")
+    xpm2 = pmos(pen, 11.2, 56, 1, xpm1.right + 1.82, load_y, gate="bottom")
     oxide_over(pen, [xpm1, xpm2])
     pen.rect("NWell", xpm1.left - 0.7, load_y - 0.8, xpm2.right + 0.62, band_top + 0.5)
     pen.extend([xpm1.strips[0], xpm2.strips[0]], band_top + 0.1)
@@ -511,57 +511,66 @@ def draw(sheet, labels=True):
     loop_out = xpm2.x(1)
     pen.riser(loop_out, xpm2.middle, track_a["gaten"], "Metal1")
 
-    # loop filter, input pair in a well of its own tied to the tail
-    pair_y = band_top - 12.8
-    xm1 = pmos(pen, 10, 10, 1, loop_x + 32.0, pair_y)
-    xm2 = pmos(pen, 10, 10, 1, loop_x + 45.0, pair_y)
+    # loop filter, input pair under the load in a well of its own tied to the tail
+    pair_y = load_y - 17.3                     # wells 1.8 um apart
+    xm1 = pmos(pen, 14, 14, 4, loop_x + 8.6, pair_y)
+    xm2 = pmos(pen, 14, 14, 4, xm1.right + 2.32, pair_y)
     oxide_over(pen, [xm1, xm2])
-    tailf = pen.tap("ntap1", loop_x + 31.5, band_top - 14.8, xm2.right + 0.5, band_top - 13.8)
-    pen.rect("NWell", loop_x + 31.0, band_top - 15.1, xm2.right + 1.0, band_top - 2.1)   # 1.8 um from the VDD well
-    pen.extend([xm1.strips[0], xm2.strips[0]], tailf[3] - 0.1)
+    tailf = pen.tap("ntap1", xm1.left - 0.5, pair_y - 2.0, xm2.right + 0.5, pair_y - 1.0)
+    pen.rect("NWell", xm1.left - 1.0, pair_y - 2.3, xm2.right + 1.0, pair_y + 14.7)
+    pen.extend(xm1.sources + xm2.sources, tailf[3] - 0.1)
+    tail_x = loop_x + 0.6
     sheet.stack(cell, "Metal1", "Metal2", xptf.x(1), xptf.middle, size=WIRE)
-    pen.hwire("Metal2", xptf.x(1), loop_x + 31.0, xptf.middle)
-    pen.vwire("Metal2", loop_x + 31.0, xptf.middle, band_top - 14.3)
-    pen.rect("Metal1", loop_x + 30.8, tailf[1], tailf[0] + 0.2, tailf[3])
-    sheet.stack(cell, "Metal1", "Metal2", loop_x + 31.0, band_top - 14.3, size=WIRE)
-    tap_x, vcm_x = loop_x + 33.0, loop_x + 54.0
+    pen.hwire("Metal2", xptf.x(1), tail_x, xptf.middle)
+    pen.vwire("Metal2", tail_x, xptf.middle, pair_y - 1.5)
+    pen.rect("Metal1", tail_x - 0.2, tailf[1], tailf[0] + 0.2, tailf[3])
+    sheet.stack(cell, "Metal1", "Metal2", tail_x, pair_y - 1.5, size=WIRE)
+    tap_x, vcm_x = xm1.left + 10.0, xm2.left + 31.0
     pen.riser(tap_x, track_a["tap"], xm1.gate_y, "Metal2", "Metal1")
     pen.riser(vcm_x, track_a["vcm"], xm2.gate_y, "Metal2", "Metal1")
-    fd_y = band_top - 16.0
-    fd1_x, fd2_x = loop_x - 0.9, loop_x + 116.2     # spines outside the wider output row
+
+    # loop filter, NMOS mirrors of 2.4/12 um units in rows of five, xnd1 beside xnd2
+    unit_w, unit_l = 2.4, 12
+    array = 5 * (unit_l + 0.38) + 0.3
+    fd_y = pair_y - 3.2
+    fd1_x, fd2_x = loop_x - 0.9, loop_x + 2 * array + 3.3
     for device, spine_x in ((xm1, fd1_x), (xm2, fd2_x)):
-        sheet.stack(cell, "Metal1", "Metal2", device.x(1), band_top - 8.0, size=WIRE)
-        pen.vwire("Metal2", device.x(1), band_top - 8.0, fd_y)
+        pen.strap(device.drains, device.middle)
+        pen.vwire("Metal2", device.x(1), device.middle, fd_y)
         pen.hwire("Metal2", device.x(1), spine_x, fd_y)
         sheet.stack(cell, "Metal1", "Metal2", spine_x, fd_y, size=WIRE)
-
-    # loop filter, NMOS mirrors of 2/10 um units with xnd1 beside xnd2
     mirror_rows = []
-    for k in range(5):
-        y = band_top - 20.5 - 3.4 * k
-        mirror_rows.append([nmos(pen, 2, 10, 5, loop_x, y), nmos(pen, 2, 10, 5, loop_x + 54.6, y)])
+    for k in range(10):
+        y = fd_y - 4.9 - (unit_w + 1.4) * k - (1.4 if k >= 5 else 0.0)
+        mirror_rows.append([nmos(pen, unit_w, unit_l, 5, loop_x, y),
+                            nmos(pen, unit_w, unit_l, 5, loop_x + array + 2.4, y)])
 
-    # outputs below, each of two 2.8/28 um fingers under its own diode
-    output_y = band_top - 38.3
-    xno1 = nmos(pen, 2.8, 28, 2, loop_x, output_y)
-    xno2 = nmos(pen, 2.8, 28, 2, xno1.right + 1.2, output_y)
+    # outputs below, each a single 22.4/56 um finger under its own diode
+    output_y = mirror_rows[-1][0].bottom - 2.8 - 22.4
+    xno1 = nmos(pen, 22.4, 56, 1, loop_x, output_y)
+    xno2 = nmos(pen, 22.4, 56, 1, loop_x + array + 2.4, output_y)
     mirror_rows.append([xno1, xno2])
     oxide_over(pen, [unit for row in mirror_rows for unit in row])
-    pen.tap("ptap1", loop_x - 0.2, band_top - 17.5, fd2_x - 0.7, band_top - 16.5)
-    pen.tap("ptap1", loop_x - 0.2, band_top - 40.4, fd2_x - 0.7, band_top - 39.4)
+    pen.tap("ptap1", loop_x - 0.2, fd_y - 1.5, fd2_x - 0.7, fd_y - 0.5)
+
+    # extra ties after the fifth row and above the outputs, since the array is taller than LU.b allows;
+    # they sit under the array's ThickGateOx, so they end 0.3 um inside it (TGO.a)
+    for row in (mirror_rows[4], mirror_rows[9]):
+        pen.tap("ptap1", loop_x + 0.1, row[0].bottom - 2.0, row[1].right - 0.3, row[0].bottom - 1.0)
+    bottom_tap = pen.tap("ptap1", loop_x - 0.2, output_y - 2.1, fd2_x - 0.7, output_y - 1.1)
 
     # gate spines, and VSS down the middle, passing between xno1 and xno2
     fd1_spine = pen.rect("Metal1", fd1_x - 0.4, xno1.gate[1], fd1_x + 0.4, fd_y + 0.2)
     fd2_spine = pen.rect("Metal1", fd2_x - 0.4, xno1.gate[1], fd2_x + 0.4, fd_y + 0.2)
-    lowest_bus = mirror_rows[4][0].bottom - 0.6
-    pen.rect("Metal1", loop_x + 52.9, lowest_bus, loop_x + 53.9, band_top - 16.6)
-    gap_x = (xno1.right + xno2.left) / 2
-    pen.rect("Metal1", gap_x - 0.3, band_top - 40.3, gap_x + 0.3, lowest_bus + 0.4)
+    lowest_bus = mirror_rows[-2][0].bottom - 0.6
+    middle_x = loop_x + array + 1.2
+    pen.rect("Metal1", middle_x - 0.5, lowest_bus, middle_x + 0.5, fd_y - 0.6)
+    pen.rect("Metal1", middle_x - 0.3, bottom_tap[1], middle_x + 0.3, lowest_bus + 0.4)
     for left, right in mirror_rows:
         pen.bus(left.sources + right.sources, left.bottom - 0.6, left.bottom - 0.2)
         pen.rect("Metal1", fd1_spine[0], left.gate[1], left.gate[2], left.gate[3])
         pen.rect("Metal1", right.gate[0], right.gate[1], fd2_spine[2], right.gate[3])
-    for left, right in mirror_rows[:5]:
+    for left, right in mirror_rows[:-1]:
         pen.strap(left.drains, left.middle, left=fd1_spine[0] + 0.1)
         sheet.stack(cell, "Metal1", "Metal2", fd1_x, left.middle, size=WIRE)
         pen.strap(right.drains, right.middle, right=fd2_spine[2] - 0.1)
@@ -570,9 +579,10 @@ def draw(sheet, labels=True):
     # gaten straight down to channel A, fm straight up to the load's gate
     pen.riser(xno1.x(1), xno1.middle, track_a["gaten"], "Metal1")
     pen.riser(xno2.x(1), xno2.middle, xpm1.gate_y, "Metal1", "Metal1")
-    for x in (loop_x + 20.0, loop_x + 53.4, loop_x + 90.0):
-        sheet.stack(cell, "Metal1", "Metal2", x, band_top - 39.9, size=WIRE)
-        pen.vwire("Metal2", x, band_top - 39.9, track_a["vss"])
+    vss_y = midpoint(bottom_tap)[1]
+    for x in (loop_x + 20.0, loop_x + 45.0, loop_x + 90.0):
+        sheet.stack(cell, "Metal1", "Metal2", x, vss_y, size=WIRE)
+        pen.vwire("Metal2", x, vss_y, track_a["vss"])
 
     # channel A
     for name, points in (("gaten", [boost_out, filter_n["far"][0], xno1.x(1), loop_out, risers["gaten"], gaten_tab]),
