@@ -4,6 +4,7 @@ import re
 import sys
 
 MOS = {"sg13_hv_nmos", "sg13_hv_pmos"}
+MIM = "cap_cmim"
 SUMMED = ("w", "ad", "as", "pd", "ps")
 SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
 NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[fpnumkg])?$", re.IGNORECASE)
@@ -31,22 +32,40 @@ def unfold(lines):
     return joined
 
 
+def parameters(words, line):
+    params = {}
+    for word in words:
+        if "=" not in word:
+            raise NetlistError(f"unparsed parameter {word!r} in: {line}")
+        name, text = word.split("=", 1)
+        params[name.lower()] = text
+    return params
+
+
 def merge(lines):
-    """Merge MOS devices with the same gate, bulk, source-drain pair, model and size other than width."""
+    """Merge MOS devices with the same gate, bulk, source-drain pair, model and size other than width,
+    and MIM units of one size between the same top and bottom plates into one device with m."""
     merged = []
     groups = {}
+    units = {}
     for line in unfold(lines):
         words = line.split()
+        if len(words) >= 4 and words[0].lower().startswith("x") and words[3] == MIM:
+            params = parameters(words[4:], line)
+            if "m" in params or "w" not in params or "l" not in params:
+                raise NetlistError(f"MIM unit without w and l, or already multiplied: {line}")
+            key = (words[1], words[2], tuple(sorted(params.items())))
+            if key in units:
+                units[key]["count"] += 1
+            else:
+                units[key] = {"words": words, "count": 1}
+                merged.append(units[key])
+            continue
         if len(words) < 6 or not words[0].lower().startswith("x") or words[5] not in MOS:
             merged.append(line)
             continue
         drain, gate, source, bulk, model = words[1:6]
-        params = {}
-        for word in words[6:]:
-            if "=" not in word:
-                raise NetlistError(f"unparsed parameter {word!r} in: {line}")
-            name, text = word.split("=", 1)
-            params[name.lower()] = text
+        params = parameters(words[6:], line)
         if "w" not in params or "l" not in params:
             raise NetlistError(f"device without w or l: {line}")
         fixed = tuple(sorted((name, text) for name, text in params.items() if name not in SUMMED + ("ng",)))
@@ -69,6 +88,9 @@ def merge(lines):
     for item in merged:
         if isinstance(item, str):
             text.append(item)
+            continue
+        if "count" in item:
+            text.append(" ".join(item["words"] + ([f"m={item['count']}"] if item["count"] > 1 else [])))
             continue
         params = dict(item["params"])
         for name in SUMMED:
@@ -99,7 +121,9 @@ def main(argv):
     with open(argv[2], "w") as handle:
         handle.write(f"* written by scripts/merge_parallel.py from {argv[1]}\n")
         handle.write("\n".join(text) + "\n")
-    print(f"wrote {argv[2]}: {devices} MOS fingers in {groups} devices")
+    mims = sum(1 for line in lines if len(line.split()) > 3 and line.split()[3] == MIM)
+    kept = sum(1 for line in text if len(line.split()) > 3 and line.split()[3] == MIM)
+    print(f"wrote {argv[2]}: {devices} MOS fingers in {groups} devices, {mims} MIM units in {kept} devices")
     return 0
 
 

@@ -47,8 +47,18 @@ class MergeParallel(unittest.TestCase):
         self.assertEqual(devices(self.text)["X4"][1]["l"], "2u")
         self.assertEqual(devices(self.text)["X5"][0], ["A", "S", "G", "VSS"])
 
+    def test_parallel_mim_units_counted(self):
+        # X6, X7 and X10 share both plates and size; X8 has its plates swapped and X9 another width
+        self.assertIn("X6 A B cap_cmim w=10u l=10u m=3", self.text)
+        self.assertIn("X8 B A cap_cmim w=10u l=10u", self.text)
+        self.assertIn("X9 A B cap_cmim w=5u l=10u", self.text)
+        self.assertFalse(any(line.startswith(("X7 ", "X10 ")) for line in self.text))
+
+    def test_mim_without_size_fails(self):
+        with self.assertRaises(merge_parallel.NetlistError):
+            merge_parallel.merge(["X0 A B cap_cmim l=10u"])
+
     def test_other_lines_kept(self):
-        self.assertIn("X6 A B cap_cmim w=10u l=10u", self.text)
         self.assertIn("Cw0 A B 1e-15", self.text)
         self.assertEqual(self.text[-1], ".ends pair")
 
