@@ -405,3 +405,69 @@ The 40 kOhm rppd of ota_int's new bias chain was first drawn with three bends an
 1.8 % in length, because Magic counts 1.18 um of length per bend where the model's bend correction
 is 0.73 um. It is drawn with one bend, which stays within the tolerance (``signoff run
 signoff/intcore.toml``, 2026-12-21).
+
+Mid-rail window after extraction
+--------------------------------
+
+The drawn mid-rail block ran in a limit cycle once it was extracted. After a 10 us supply ramp,
+VCM swung between 1.0 and 2.1 V with a period of 10 to 35 us and never settled, so VINT stayed
+railed (``function`` and ``vcm_startup`` with ``ramp=1e-5`` at tt, 2026-12-21). The schematic
+settled in 2.4 us. The window comparators' output nodes carry about 0.25 pF of route capacitance
+in the 0.7 mm block, and their 0.5 uA tails slewed those nodes in about a microsecond, while the
+40 uA precharge moved the 60 pF filter capacitors at 0.67 V/us. The precharge therefore carried the
+filter far through the 50 mV window before the comparator turned it off, and then the opposite
+side pulled it back. The tails are now 2 uA and the precharge 10 uA, so the overshoot is a small
+part of the window. VCM settles within 0.15 V in 2.9 us after a 10 us ramp (was 500 us, that is,
+never within the run), and the row ``vcm_wake`` reads 2.6 to 2.8 us.
+
+Loop filter offset
+------------------
+
+The row ``vint_offset`` read 139 mV against 150 mV over its 20 fixed samples, but only by the
+draw. With the bias block extracted, its devices changed the order of the mismatch draws and one
+sample read 227 mV (``ac`` at tt, 2026-12-21). A sweep of 120 seeds of the operating point gave
+0.62 mV mean and 1.34 mV sigma at the attenuator tap, so 26 mV and 56 mV at VINT and about
+190 mV at three sigma. The kit gives 7 mV um of threshold mismatch for the HV NMOS and 4.5 mV um
+for the HV PMOS, and the weak-inversion mirror chain of the loop filter (diodes, outputs and the
+PMOS load) carried most of it. The pair is now 56/14 um, the diodes 50 units of 2.4/12 um, the
+outputs 22.4/56 um and the PMOS load 11.2/56 um, with every current and the 1:25 ratio kept. The
+same sweep gives 0.56 mV sigma at the tap, 23 mV at VINT and 95 mV at three sigma. The reset block
+grew from 207.8 to 267.8 um in height, and ``pm_reset`` fell from 64.7 to 57.2 degrees at ff_cold,
+because the larger PMOS load puts its mirror pole at a few kilohertz.
+
+Bent wide resistors in LVS
+--------------------------
+
+Resistors of 2 um width drawn with bends failed LVS: ota_diff's nulling resistor read 40.14 um
+against 38.31 um, and the bias block's 40 kOhm serpentine 339.2 um against 308 um. The LVS deck
+counts each bend as 2 w + 0.18 um of length (4.18 um at w = 2 um), where the rppd model counts
+2.35 um, so the error that stays below 1 % at w = 0.5 um grows to 5 to 10 % at 2 um. Bent wide
+resistors are written in the schematics with the drawn stripe length and bend count (``l`` and
+``b`` of the PCell), which simulates the same resistance as the old straight length
+(``signoff run`` of the differentiator and bias configurations, 2026-12-21).
+
+Mid-rail filter coupling in the layout
+--------------------------------------
+
+The first mid-rail layout ran the filter nodes f1, f2 and gin, and the servo output gr, side by
+side in sorted track order for about 600 um. Each pair coupled 119 to 143 fF past its filter
+section, about 0.2 % of 60 pF, which bypasses the section above a few kilohertz, and nd coupled
+121 fF to nbf past the sink's bias filter. Every such net now runs between VSS shields in each
+channel, with its spine kept apart from the others, and every coupling past a filter section is
+2 fF or less (extraction of the drawn block, 2026-12-21).
+
+Layout rules met in the new blocks
+----------------------------------
+
+- A single MIM may be at most 5625 um^2 (MIM.g), so each 60 pF of the mid-rail filter is 16 units
+  of 50 um on one bottom plate.
+- PMOS fingers of 20 um with a tap on one side only break the 20 um latch-up distance (LU.a). The
+  mid-rail block draws them as 15 or 16 um fingers, with the schematic's ng changed and W kept.
+- The summing node cannot leave the ring of dummy C_D units at the 1.2 um unit spacing, because
+  TopMetal1 must stay 1.64 um from the dummies' plates. The right column of the ring opens by
+  5 um above its fourth row for the exit.
+- 41 fingers on one active of the bias mirror leave a drain strip with a single finger, so an off
+  finger (gate on VSS) shares xmrst's strip, drawn and in the schematic.
+- The larger reset loop filter left N+ more than 20 um from a tie (LU.b), and the new tap rows
+  ended too close to the thick oxide's edge (TGO.a). Tap rows were added after the fifth diode
+  row and above the outputs, 0.3 um inside the oxide.

@@ -1,12 +1,21 @@
 # Drawing on the kit's PCells
+import atexit
 import os
+import shutil
 import sys
+import tempfile
 
 KLAYOUT = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "klayout")
 sys.path.insert(0, os.path.join(KLAYOUT, "python"))
 sys.path.insert(0, os.path.join(KLAYOUT, "python", "pycell4klayout-api", "source", "python"))
 
 import klayout.db as db  # noqa: E402
+
+# Import the kit's PCells with a temporary folder of this process's own
+# The library writes its preprocessed modules under fixed names in the temporary folder and removes
+# them again, so two layout scripts started together break each other's import.
+tempfile.tempdir = tempfile.mkdtemp(prefix="sg13g2_pycells_")
+atexit.register(shutil.rmtree, tempfile.tempdir, True)
 import sg13g2_pycell_lib  # noqa: E402,F401  registers the library SG13_dev
 
 LAYERS = {
