@@ -126,24 +126,28 @@ Every figure below holds for these conditions unless a row names others.
      - code 4 unless a row names another
 
 The corners are tt (3.3 V, 27 C), ss_hot (3.0 V, 85 C, rppd and cmim high), ss_cold (3.0 V,
--40 C, rppd and cmim high) and ff_cold (3.6 V, -40 C, rppd and cmim low). The drawn core (ota_int,
-C_F and the reset block) runs as its extracted netlist with all wiring capacitance, and the other
-blocks as schematics with estimated wire loads.
+-40 C, rppd and cmim high) and ff_cold (3.6 V, -40 C, rppd and cmim low). Every block is drawn,
+and the channel runs the four blocks (bias, vcm, intcore and the differentiator) as their
+extracted netlists with all wiring capacitance. The routes between the blocks are not drawn yet,
+so they carry no capacitance in these runs.
 
 Results
 -------
 
-The table is written by ``make datasheet`` from the reports of the last sign-off, ``signoff run
-signoff/abbintdiff.toml`` and ``signoff run signoff/intcore.toml`` (``make check``, @RUNDATE@).
+The table is written by ``make datasheet`` from the reports of the last sign-off, ``signoff run``
+on ``signoff/abbintdiff.toml`` and on each drawn block's configuration (``make check``, @RUNDATE@).
 Each row gives its worst value and where it occurred, then the range over every run of that row.
 The rows from ``gain`` to ``pm_reset``, the stretch row ``noise_no_dc`` and the drawn core's
 ``pm_core`` are the specification's. The rows from ``pm_integrator_nosensor`` on are the project's
-own: the design review's cases, the trim and the model.
+own: the design review's cases, the trim, the model and one row on each drawn block alone.
 
 @RESULTS@
 
-The other checks of the same run, with the drawn core's DRC, LVS and extraction and the planted
-faults (two in the circuits, one in the layout), each of which must make its row or check fail:
+The other checks of the same run, with each drawn block's DRC, LVS and extraction and the planted
+faults, each of which must make its row or check fail. ``rfd_length`` draws R_FD's fixed part
+200 um short, which LVS does not see and the fitted model's gain does. ``trim_bit_order`` crosses
+TRIM0 and TRIM2 in the schematic and the layout alike. ``intcore_in_via`` and ``bias_mirror_via``
+leave out one via, which LVS finds:
 
 @CHECKS@
 
@@ -151,7 +155,7 @@ Curves
 ------
 
 These plots are drawn by ``make plots`` (``scripts/datasheet_plots.py``) from its own runs of the
-benches at the four corners, on the same netlists. The last picture is the drawn core
+benches at the four corners, on the same netlists. The pictures after them are the drawn blocks
 (``make picture``).
 
 .. image:: gain.png
@@ -167,7 +171,16 @@ benches at the four corners, on the same netlists. The last picture is the drawn
    :alt: largest input current that keeps VINT within its swing, against frequency
 
 .. image:: intcore.png
-   :alt: the drawn integrator core, 446.9 x 207.8 um
+   :alt: the drawn integrator core, 446.9 x 267.8 um
+
+.. image:: differentiator.png
+   :alt: the drawn differentiator, 200.0 x 199.6 um
+
+.. image:: vcm.png
+   :alt: the drawn mid-rail block, 697.9 x 642.0 um
+
+.. image:: bias.png
+   :alt: the drawn bias block, 250.0 x 26.6 um
 
 VINT carries the input current divided by 2 pi f C_F, so the largest input that keeps VINT
 between 0.4 V and VDD - 0.4 V rises in proportion to frequency: about 8 nA peak at 1 kHz and
@@ -223,5 +236,9 @@ Not met and not run
   ``make plots`` on the date given with each.
 - A part trimmed once at 27 C and then run at -40 C and 85 C is not a simulated corner. The margin
   for it was worked by hand (design review T2).
-- The layout covers the integrator core only. The bias, vcm and differentiator blocks are not
-  drawn, so their figures are schematic figures with estimated wire loads.
+- The four blocks are drawn and extracted one by one. The top cell that joins them is not drawn
+  yet, so the top-level routes and their capacitance are in no row.
+- Magic extracts the substrate capacitance of each rppd body as wiring, and the kit's rppd model
+  adds its own body capacitance from the resistor's area and perimeter, so the resistors'
+  capacitance is counted about twice (about 9.5 pF of the mid-rail block's 18 pF of wiring). The
+  filters and the attenuator are therefore simulated with somewhat more capacitance than drawn.

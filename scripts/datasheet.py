@@ -10,7 +10,7 @@ import tomllib
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 TEMPLATE = os.path.join(ROOT, "doc", "datasheet.in.rst")
 OUTPUT = os.path.join(ROOT, "doc", "datasheet.rst")
-CONFIGS = ["abbintdiff", "intcore"]
+CONFIGS = ["abbintdiff", "intcore", "differentiator", "vcm", "bias"]
 CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold"]
 VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 STRETCH = re.compile(r"^stretch row (\w+), (met|missed)[^:]*: (.*)$")
@@ -21,8 +21,11 @@ VIEWS = {
     "model_recovery": "model against transistors",
     "model_gain": "model",
     "pm_core": "extracted core alone",
+    "pm_differentiator_block": "extracted differentiator alone",
+    "pm_vcm_block": "extracted mid-rail block alone",
+    "bias_accuracy": "extracted bias block alone",
 }
-CHANNEL = "transistors, extracted core"
+CHANNEL = "transistors, every block extracted"
 
 
 class DatasheetError(Exception):
