@@ -19,16 +19,17 @@ xcz tap gaten cap_cmim w=115u l=115u            ; 20 p, zero with the integral p
 
 * loop filter, integral path (gm about 20 nS)
 * The filter's input offset appears 41.6 times at VINT. The weak-inversion mirrors refer their
-* sigma(Vt) to the input by their gm/I over the pair's, about 1.3 with the pair at W/L = 1, so the
-* pair is drawn at W/L = 4 to raise its gm/I. The input sigma is about 0.56 mV in all.
+* sigma(Vt) to the input by their gm/I over the pair's, so the pair is drawn at W/L = 4 to raise its
+* gm/I. The input sigma is about 0.85 mV in all. Larger mirrors cut it further but slow the fd and
+* fm nodes, and the loop's peaking near 1 kHz then costs supply rejection.
 xm1 fd1 tap tailf tailf sg13_hv_pmos w=56u l=14u      ; 0.23 mV across the pair
 xm2 fd2 VCM tailf tailf sg13_hv_pmos w=56u l=14u
-xnd1 fd1 fd1 VSS VSS sg13_hv_nmos w=2.4u l=12u m=50   ; 0.27 mV with its output, each side
-xnd2 fd2 fd2 VSS VSS sg13_hv_nmos w=2.4u l=12u m=50
-xno1 gaten fd1 VSS VSS sg13_hv_nmos w=22.4u l=56u     ; 1/25 of the pair current
-xno2 fm fd2 VSS VSS sg13_hv_nmos w=22.4u l=56u
-xpm1 fm fm VDD VDD sg13_hv_pmos w=11.2u l=56u         ; 0.25 mV across the load
-xpm2 gaten fm VDD VDD sg13_hv_pmos w=11.2u l=56u
+xnd1 fd1 fd1 VSS VSS sg13_hv_nmos w=2.4u l=12u m=25   ; 0.38 mV with its output, each side
+xnd2 fd2 fd2 VSS VSS sg13_hv_nmos w=2.4u l=12u m=25
+xno1 gaten fd1 VSS VSS sg13_hv_nmos w=11.2u l=56u     ; 1/25 of the pair current
+xno2 fm fd2 VSS VSS sg13_hv_nmos w=11.2u l=56u
+xpm1 fm fm VDD VDD sg13_hv_pmos w=5.6u l=28u          ; 0.51 mV across the load, its mirror pole above 10 kHz
+xpm2 gaten fm VDD VDD sg13_hv_pmos w=5.6u l=28u
 
 * boost, low side pulls the gates down
 xbl1 bld VINT tailbl VDD sg13_hv_pmos w=4u l=2u

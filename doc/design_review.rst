@@ -14,8 +14,11 @@ proposed 84 kOhm + 4 kOhm x code by hand and with two simulations at ss_cold and
 clean clone, a reading of every run log and a trace of one supply path. Cases 17 to 23 were found
 in the scheme that moved the electrode onto VCM, quietened the mid-rail and gated the reset
 precharge, by a separate pass that had no part in it and worked its cases by hand and with
-simulations of the schematic. The table gives the failing case, its severity, the fix now in the
-design, and the run that covers it.
+simulations of the schematic. Cases 24 to 28 were found by a rerun of the sign-off on a clean
+clone, two plotted waveforms and cases run beyond the project's benches on the extracted core. They
+are open: no fix is in the design yet, and no row covers them. Their figures come from that
+rerun, before the reset loop filter was enlarged for its offset and the other blocks were drawn. The table gives the failing case,
+its severity, the fix now in the design, and the run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -302,3 +305,34 @@ design, and the run that covers it.
      - margin, minor
      - The bypass and VCMF are gone with the new mid-rail block.
      - ``enable`` at every corner with -10 and +10 nA (row ``enable_wake``).
+   * - 24
+     - recovery at tt, 0 to +10 nA: VINT - VCM falls to -1.6 V, overshoots to +1.1 V and swings
+       back to -0.59 V before it stays within 0.25 V at 2.7 ms; power-up at ss_hot with +10 nA after
+       a 10 us ramp rings through three lobes of about 1 V, and IN leaves VCM by 0.29 V.
+     - blocks ``model_recovery``; settling margin
+     - Open.
+     - None yet. ``recovery`` and ``settle`` hold the settling time only.
+   * - 25
+     - psrr at ss_cold with -10 nA over 8 mismatch samples: one sample fails dynamic gmin, true gmin
+       and source stepping, and the run stops.
+     - an integrator's own Monte Carlo stops
+     - Open.
+     - None yet. CI runs mismatch at tt, at ss_hot and for one row at ff_cold only.
+   * - 26
+     - Steps to +100 nA and -100 nA at ff_cold: the transient stops with "timestep too small" at
+       iref_pin 0.1 ms after the -100 nA step.
+     - recovery from overrange unknown there
+     - Open.
+     - None yet.
+   * - 27
+     - IN's input impedance is about 1/(2 pi GBW C_F), 1.5 to 2.3 kOhm, and no document states it;
+       a sensor return of 10 kOhm and 200 pF takes 10 % of the 100 kHz gain at tt.
+     - gain and bandwidth lost with a low source impedance
+     - Open.
+     - None yet.
+   * - 28
+     - The DC input ramped from -10 to +10 nA at 1 nA/ms moves VINT up to 0.69 V from VCM at
+       ss_hot, which leaves no room for the THD row's swing at 3.0 V.
+     - THD swing lost while the current drifts
+     - Open.
+     - None yet.

@@ -54,8 +54,8 @@ Fitting
 -------
 
 The ``model`` bench (``model/bench.py``, a command bench of ``signoff/abbintdiff.toml``) fits the
-model at each corner from block runs on the netlist that sign-off supplies (the extracted core and
-the other blocks as schematics), writes the model card ``model_card.spice`` into its run folder,
+model at each corner from block runs on the netlist that sign-off supplies (every block
+extracted), writes the model card ``model_card.spice`` into its run folder,
 and then runs the transistor channel and the model with the same fixture.
 
 .. list-table::
@@ -65,9 +65,11 @@ and then runs the transistor channel and the model with the same fixture.
      - what it gives
    * - ``passives`` (the core's capacitors and resistors as netlisted or extracted, each group alone)
      - ``cf`` (wiring across C_F included), ``cz``, ``cg``, ``rtop``, ``rbot``, ``rg``
-   * - ``feedback`` (the differentiator with its amplifier taken out, at every code)
+   * - ``feedback`` (the extracted differentiator with its amplifier's devices taken out and its
+       inner nets grounded, at every code)
      - ``rfd0``, ``rfd_step``, ``cd``, ``cfd``, ``csum``
-   * - ``amplifiers`` (both amplifiers open loop with their bias and load)
+   * - ``amplifiers`` and ``amplifier_diff`` (both amplifiers open loop with their bias and load,
+       ota_diff in its block with OUT held at AC ground behind a 1 GH inductor from AMP)
      - ``a0_int``, ``gbw_int``, ``a0_diff``, ``gbw_diff``, ``cin``, ``idd``, ``riref``
    * - ``swing`` (both amplifiers driven 50 mV past either side)
      - ``vlow_int``, ``vhigh_int``, ``vlow_diff``, ``vhigh_diff``

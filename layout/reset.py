@@ -501,8 +501,8 @@ def draw(sheet, labels=True):
 
     # loop filter, mirror load on VDD across the top of its column
     load_y = band_top - 12.0
-    xpm1 = pmos(pen, 11.2, 56, 1, loop_x + 10.0, load_y, gate="bottom")
-    xpm2 = pmos(pen, 11.2, 56, 1, xpm1.right + 1.82, load_y, gate="bottom")
+    xpm1 = pmos(pen, 5.6, 28, 1, loop_x + 10.0, load_y, gate="bottom")
+    xpm2 = pmos(pen, 5.6, 28, 1, xpm1.right + 1.82, load_y, gate="bottom")
     oxide_over(pen, [xpm1, xpm2])
     pen.rect("NWell", xpm1.left - 0.7, load_y - 0.8, xpm2.right + 0.62, band_top + 0.5)
     pen.extend([xpm1.strips[0], xpm2.strips[0]], band_top + 0.1)
@@ -540,22 +540,22 @@ def draw(sheet, labels=True):
         pen.hwire("Metal2", device.x(1), spine_x, fd_y)
         sheet.stack(cell, "Metal1", "Metal2", spine_x, fd_y, size=WIRE)
     mirror_rows = []
-    for k in range(10):
-        y = fd_y - 4.9 - (unit_w + 1.4) * k - (1.4 if k >= 5 else 0.0)
+    for k in range(5):
+        y = fd_y - 4.9 - (unit_w + 1.4) * k
         mirror_rows.append([nmos(pen, unit_w, unit_l, 5, loop_x, y),
                             nmos(pen, unit_w, unit_l, 5, loop_x + array + 2.4, y)])
 
-    # outputs below, each a single 22.4/56 um finger under its own diode
-    output_y = mirror_rows[-1][0].bottom - 2.8 - 22.4
-    xno1 = nmos(pen, 22.4, 56, 1, loop_x, output_y)
-    xno2 = nmos(pen, 22.4, 56, 1, loop_x + array + 2.4, output_y)
+    # outputs below, each a single 11.2/56 um finger under its own diode
+    output_y = mirror_rows[-1][0].bottom - 2.8 - 11.2
+    xno1 = nmos(pen, 11.2, 56, 1, loop_x, output_y)
+    xno2 = nmos(pen, 11.2, 56, 1, loop_x + array + 2.4, output_y)
     mirror_rows.append([xno1, xno2])
     oxide_over(pen, [unit for row in mirror_rows for unit in row])
     pen.tap("ptap1", loop_x - 0.2, fd_y - 1.5, fd2_x - 0.7, fd_y - 0.5)
 
-    # extra ties after the fifth row and above the outputs, since the array is taller than LU.b allows;
-    # they sit under the array's ThickGateOx, so they end 0.3 um inside it (TGO.a)
-    for row in (mirror_rows[4], mirror_rows[9]):
+    # extra tie above the outputs, since the array is taller than LU.b allows; it sits under the
+    # array's ThickGateOx, so it ends 0.3 um inside it (TGO.a)
+    for row in (mirror_rows[4],):
         pen.tap("ptap1", loop_x + 0.1, row[0].bottom - 2.0, row[1].right - 0.3, row[0].bottom - 1.0)
     bottom_tap = pen.tap("ptap1", loop_x - 0.2, output_y - 2.1, fd2_x - 0.7, output_y - 1.1)
 
@@ -579,6 +579,7 @@ def draw(sheet, labels=True):
     # gaten straight down to channel A, fm straight up to the load's gate
     pen.riser(xno1.x(1), xno1.middle, track_a["gaten"], "Metal1")
     pen.riser(xno2.x(1), xno2.middle, xpm1.gate_y, "Metal1", "Metal1")
+    pen.rect("Metal1", xpm2.gate[2] - 0.1, xpm2.gate[1], xno2.x(1) + 0.2, xpm2.gate[3])
     vss_y = midpoint(bottom_tap)[1]
     for x in (loop_x + 20.0, loop_x + 45.0, loop_x + 90.0):
         sheet.stack(cell, "Metal1", "Metal2", x, vss_y, size=WIRE)

@@ -54,7 +54,9 @@ voltage. At 100 kHz VCM follows VDD by about 2e-4 V/V.
 
 The filter would take milliseconds to follow a supply ramp, so a window comparator compares the
 filter's output with the servo's output, each shifted up by an alike PMOS follower, and switches
-40 uA onto every filter capacitor while the two differ by more than about n U_T ln 24. A second
+10 uA onto every filter capacitor while the two differ by more than about n U_T ln 4. The
+comparators run at 2 uA, so they turn the precharge off well within the window although their
+output routes carry about 0.25 pF in the drawn block. A second
 comparator shorts the sink's bias filter while it lags its reference. Both act on the state of the
 filters, not on a timer, so a supply ramp of any length and every EN rising start them, and VCM is
 within 0.15 V of VDD/2 a few microseconds after EN rises (row `vcm_wake`).
@@ -136,32 +138,74 @@ compares it with the transistors on the 100 kHz gain and on the settling after a
 `doc/model.rst` gives its equations and fit, and `doc/model_records.rst` the long records made on
 it.
 
-## The drawn core
+## Drawn blocks
+
+Every block of the channel is drawn by a short script in `layout/` that places the kit's PCells
+one at a time and wires them itself (`make layout`, with the shared pen, MOS, serpentine and cmim
+array helpers in `layout/draw.py`). Each block has a configuration of its own in `signoff/`, which
+checks DRC, LVS and extraction and holds one row on that block alone, and the channel
+configuration simulates the four extracted netlists together. `make extracted` merges each
+extraction's parallel MOS fingers and parallel MIM units (all wiring capacitance kept), so that the
+channel's transients fit in CI. The figures in this section are the C elements of those netlists,
+summed per net (`make extracted` of 2026-12-21).
+
+| block | size (um) | row on the block alone | wiring capacitance |
+|---|---|---|---|
+| intcore | 446.9 x 267.8 | `pm_core` | 4.4 pF |
+| differentiator | 200.0 x 199.6 | `pm_differentiator_block` | 0.9 pF |
+| vcm | 697.9 x 642.0 | `pm_vcm_block` | 17.8 pF |
+| bias | 250.0 x 26.6 | `bias_accuracy` | 0.4 pF |
 
 intcore (ota_int, C_F and the reset block) is drawn by `layout/intcore.py` from the leaf scripts
-`layout/ota_int.py` and `layout/reset.py`, which place the kit's PCells one at a time. The core is
-446.9 x 207.8 um. The input pair is four units of 30 fingers a side in a common-centroid pattern
-(AB, BA, BA, AB) with dummies at the row ends, inside an ntap ring on its tail and a ptap ring on
-VSS. The mirror pair is interleaved with dummies. The tail's cascodes sit in their own row under
-the bias row, with an ntap between the two, and the filtered sink is placed above the VDD rail with
-its own VSS rail, which a Metal3 riser on the left edge joins to the bottom one. C_F is the 25.8 um
-cmim unit that C_D uses ten times, with its bottom plate on VINT. Each translinear pair of the
-reset block (follower with the reset source device, diode with the reset sink) sits side by side in
-one orientation, the two gate filters are identical and side by side, and the reset devices sit in
-their own guard rings next to the IN port. intcore keeps a VCMF pin for ota_int's + input, which
-the top level and every bench join to VCM. The source device is drawn as xmnd over xmns, two
-fingers of 4/4 um each, with their gate bars facing each other. The follower and its replica are
-folded into a row of 7 and a row of 6 such fingers, side by side row for row, and the diode xmpd
-sits above them, level with the reset sink.
+`layout/ota_int.py` and `layout/reset.py`. The input pair is four units of 30 fingers a side in a
+common-centroid pattern (AB, BA, BA, AB) with dummies at the row ends, inside an ntap ring on its
+tail and a ptap ring on VSS. The mirror pair is interleaved with dummies. The tail's cascodes sit
+in their own row under the bias row, with an ntap between the two, and the filtered sink is placed
+above the VDD rail with its own VSS rail, which a Metal3 riser on the left edge joins to the bottom
+one. C_F is the 25.8 um cmim unit that C_D uses ten times, with its bottom plate on VINT. Each
+translinear pair of the reset block (follower with the reset source device, diode with the reset
+sink) sits side by side in one orientation, the two gate filters are identical and side by side,
+and the reset devices sit in their own guard rings next to the IN port. The loop filter's pair sits
+side by side in its own well, its diodes are ten rows of units with xnd1 beside xnd2, and each
+output sits under its own diode. intcore keeps a VCMF pin for ota_int's + input, which the top
+level and every bench join to VCM. The extracted coupling between IN and VINT is 2.1 fF (0.2 % of
+C_F), and IN carries 170 fF of wiring capacitance, most of it the input pair's gate routes.
 
-Magic extracts the core and netgen matches it (`signoff run signoff/intcore.toml`).
-`make extracted` merges the extraction's parallel fingers (678 MOS fingers into 67 devices, all
-wiring capacitance kept) so that the transients of the channel benches fit in CI, and both
-configurations simulate that netlist. The extracted coupling between IN and VINT is 2.1 fF
-(0.2 % of C_F), and IN carries about 170 fF of wiring capacitance, most of it the input pair's gate
-routes.
+The differentiator (`layout/differentiator.py` with the leaf `layout/ota_diff.py`) places C_D as
+2 x 5 units inside a ring of 18 dummy units on one VINT plate, which reaches the left edge as the
+VINT pin. The summing node leaves the ring through a gap in its right column, past C_FD, to the
+trim switches, which sit in their own well on VCM right above their resistor heads. R_FD's fixed
+part and the three trim segments are 2 um rppd strips in one field, and the trim logic and the
+pulls run along the bottom edge with the three TRIM pins side by side. ota_diff's input pair is
+2 x 2 units of 15 fingers in a common centroid (AB over BA) with dummies, in an ntap ring on its
+tail and a ptap ring on VSS. The summing node carries 121 fF of wiring, of which 67 fF goes to
+VINT (0.67 % more C_D, so the gain reads about 0.7 % higher than on the schematic) and 2.8 fF to
+OUT (0.3 % of C_FD).
+
+The mid-rail block (`layout/vcm.py`) stacks, from the bottom, an NMOS row, a row of PMOS current
+sources and a PMOS row with the switches, the servo pair and the follower, then the band of 37
+serpentine rppd units of 2 MOhm and the filter capacitors (each 60 pF is 4 x 4 units of 50 um,
+because one MIM may not exceed 5625 um^2). The ten divider units are interdigitated in one row
+(1 10 3 8 5 6 7 4 9 2) with a dummy at each end, so VREFH and VREFL are exactly centred and the mid
+tap sits 0.2 unit pitches off. The replica's fingers sit between two halves of the follower in
+their own well, the replica's source among the output source's fingers, and the servo pair is
+ABBA. The filter nodes f1, f2 and gin and the servo output gr run between VSS shields, so no
+coupling past a filter section exceeds 2.1 fF (gr to f1). VCM carries 386 fF of wiring, and VCM
+sits 7.7 mV below VDD/2 at tt (`vcm_loop`, against 5.8 mV on the schematic).
+
+The bias block (`layout/bias.py`) is one mirror row: dummy, 20 fingers, xmrst, an off finger,
+20 fingers, dummy, with the 20 drain strips of the three 10 uA outputs split five to each copy
+around the reference, so every copy's centroid falls on xmrst's strip. The cascodes are two-finger
+units right over their mirror fingers. Each output carries 12 to 35 fF of wiring, half of it to
+the neighbouring output's track.
 
 ![intcore layout](doc/intcore.png)
+
+![differentiator layout](doc/differentiator.png)
+
+![mid-rail layout](doc/vcm.png)
+
+![bias layout](doc/bias.png)
 
 ## Results
 
@@ -258,9 +302,9 @@ failing item stands in `signoff/pending`.
 |---|---|
 | `make` | the function bench at the typical corner, with its figures; it first builds the model, netlists, layout and extraction that the bench reads |
 | `make sim BENCH=ac CORNER=ff_cold` | one bench at one corner, after the same builds |
-| `make layout` | `build/gds/intcore.gds` from the layout scripts (needs a Python with the klayout module, `PYTHON_EXE`) |
-| `make extracted` | Magic's extraction of the core and its merged netlist, `build/extracted/intcore.merged.spice` |
-| `make picture` | `doc/intcore.png` from the GDS |
+| `make layout` | `build/gds/NAME.gds` of every drawn block from its layout script (needs a Python with the klayout module, `PYTHON_EXE`) |
+| `make extracted` | Magic's extraction of every drawn block and its merged netlist, `build/extracted/NAME.merged.spice` |
+| `make picture` | `doc/NAME.png` of every drawn block from its GDS |
 | `make crossings` | each block's short benches at the crossed corners, recorded in `doc/crossings.rst` (outside CI, about an hour) |
 | `make model` | the Verilog-A model, `build/model/abbintdiff.osdi`, with OpenVAF |
 | `make model-records` | the model's response from 10 Hz to 100 MHz and its DC-step recovery at every corner, recorded in `doc/model_records.rst` (outside CI, about 10 minutes) |
