@@ -429,11 +429,18 @@ sample read 227 mV (``ac`` at tt, 2026-12-21). A sweep of 120 seeds of the opera
 0.62 mV mean and 1.34 mV sigma at the attenuator tap, so 26 mV and 56 mV at VINT and about
 190 mV at three sigma. The kit gives 7 mV um of threshold mismatch for the HV NMOS and 4.5 mV um
 for the HV PMOS, and the weak-inversion mirror chain of the loop filter (diodes, outputs and the
-PMOS load) carried most of it. The pair is now 56/14 um, the diodes 50 units of 2.4/12 um, the
-outputs 22.4/56 um and the PMOS load 11.2/56 um, with every current and the 1:25 ratio kept. The
-same sweep gives 0.56 mV sigma at the tap, 23 mV at VINT and 95 mV at three sigma. The reset block
-grew from 207.8 to 267.8 um in height, and ``pm_reset`` fell from 64.7 to 57.2 degrees at ff_cold,
-because the larger PMOS load puts its mirror pole at a few kilohertz.
+PMOS load) carried most of it. A first fix made the pair 56/14 um, the diodes 50 units of
+2.4/12 um, the outputs 22.4/56 um and the PMOS load 11.2/56 um, with every current and the 1:25
+ratio kept, and brought the tap's sigma to 0.56 mV. Its larger diode, output and load capacitances
+slowed the fd and fm nodes and cost the loop 7.5 degrees at ff_cold (``servo``), and the loop's
+peaking near 1 kHz then raised ``psrr_vcm_1k`` at ss_cold with -10 nA from -62.4 to -59.9 dB,
+over its limit (``make check`` of 2026-12-21). Runs of the schematic at that case showed the diodes
+and outputs to cost 1.5 dB and the load 0.3 dB, while the pair cost nothing. The cell keeps the
+56/14 um pair and uses 25 diode units of 2.4/12 um, 11.2/56 um outputs and the old 5.6/28 um load.
+A sweep of 100 seeds on the schematic gives 0.85 mV sigma at the tap, 36 mV at VINT and 123 mV at
+three sigma, and the extracted channel reads 84 mV over the row's 20 samples and -60.9 dB at
+ss_cold (``ac`` at tt and ``psrr`` at every corner, 2026-12-21). The reset block grew from 207.8 to
+267.8 um in height.
 
 Bent wide resistors in LVS
 --------------------------
