@@ -96,8 +96,7 @@ model --corner tt --out DIR`` leaves it in ``DIR/spec/model/tt``), and place the
 Agreement
 ---------
 
-The ``model`` bench in ``make check`` of 2026-12-21 (the extracted core and the other blocks as
-schematics) gave:
+The ``model`` bench in ``make check`` of 2026-12-21 (every block extracted) gave:
 
 .. list-table::
    :header-rows: 1
@@ -110,39 +109,39 @@ schematics) gave:
      - transistors (ms)
      - difference (ms)
    * - tt
-     - 0.9937
-     - 0.9928
+     - 1.0004
+     - 0.9995
      - 0.008
-     - 1.16
-     - 2.69
-     - 1.53
+     - 1.14
+     - 2.55
+     - 1.40
    * - ss_hot
-     - 1.1050
-     - 1.1047
-     - 0.002
-     - 2.98
-     - 2.34
-     - 0.63
+     - 1.1118
+     - 1.1115
+     - 0.003
+     - 2.96
+     - 2.26
+     - 0.70
    * - ss_cold
-     - 1.0828
-     - 1.0817
-     - 0.009
-     - 1.47
-     - 2.18
-     - 0.71
+     - 1.0894
+     - 1.0883
+     - 0.008
+     - 1.42
+     - 2.12
+     - 0.70
    * - ff_cold
-     - 0.8863
-     - 0.8848
-     - 0.015
+     - 0.8929
+     - 0.8914
+     - 0.014
      - 1.45
-     - 1.62
-     - 0.17
+     - 1.44
+     - 0.02
 
 The gain row ``model`` (at most 0.5 dB) is met at every corner. The settling row
 ``model_recovery`` (at most 1 ms, the project's own) is met except at tt, where it stands in
-``signoff/pending``: the transistors' third lobe after the step reaches -0.59 V and the model's
--0.22 V, so the model is inside 0.25 V 1.5 ms sooner. ``doc/design_failures.rst`` (model recovery
-from a 10 nA step) describes the attempts so far.
+``signoff/pending``: the transistors' large-signal acquisition rings (design review, case 24), and
+the 0.25 V threshold cuts one of its lobes, so the model is inside 0.25 V 1.4 ms sooner.
+``doc/design_failures.rst`` (model recovery from a 10 nA step) describes the attempts so far.
 
 Long records on the model (the response from 10 Hz to 100 MHz at -10, 0 and +10 nA, and the
 recovery from DC steps at each corner) are made by ``make model-records`` and kept in

@@ -131,7 +131,7 @@ timed start-up switch in the mid-rail and the reset precharge driven from an alw
 
 `model/abbintdiff.va` is a Verilog-A model of the whole channel with the IP's ports, compiled by
 OpenVAF (`make model`). The `model` bench fits it at each corner from block runs of the same
-netlists (the core's passives as extracted, the differentiator's network at every code, both
+extracted netlists (the core's passives, the differentiator's network at every code, both
 amplifiers open loop, their output ranges, the reset devices' class-AB law from a slow ramp of the
 electrode current, and both boosts and precharges from sweeps of VINT with the gate node held) and
 compares it with the transistors on the 100 kHz gain and on the settling after a 10 nA step.
@@ -209,82 +209,87 @@ the neighbouring output's track.
 
 ## Results
 
-Every figure below comes from the clean-clone `.ci/run` of 2026-12-21 (`signoff run
-signoff/abbintdiff.toml` and `signoff run signoff/intcore.toml`, 674 s of wall time on 8 cores,
-the same figures as `make check` in the working tree), at the
-four corners: tt (3.3 V, 27 C), ss_hot (3.0 V, 85 C, R and C high), ss_cold (3.0 V, -40 C, R and C
-high) and ff_cold (3.6 V, -40 C, R and C low). The drawn core runs as its extracted netlist
-(merged fingers, all wiring capacitance) and the other blocks as schematics, so every row marked
-"extracted core" below depends on the layout. `doc/datasheet.rst` gives every row with its range,
-written from the same reports by `make datasheet`.
+Every figure below comes from `make check` of 2026-12-21 on the final cells (`signoff run` on
+`signoff/abbintdiff.toml` and on each drawn block's configuration, 909 s of wall time on 8 cores),
+at the four corners: tt (3.3 V, 27 C), ss_hot (3.0 V, 85 C, R and C high), ss_cold (3.0 V, -40 C,
+R and C high) and ff_cold (3.6 V, -40 C, R and C low). The channel runs every block as its
+extracted netlist (merged fingers and MIM units, all wiring capacitance), so every row below
+depends on the layout. The routes between the blocks are not drawn yet and carry no capacitance.
+`doc/datasheet.rst` gives every row with its range, written from the same reports by
+`make datasheet`.
 
 | row | figure | worst | at | limit | status |
 |---|---|---|---|---|---|
-| gain | transimpedance at 100 kHz | 0.885 MOhm (0.885 to 1.105) | ff_cold | 0.8 to 1.2 | met, extracted core |
-| bandwidth | upper -3 dB, 5 pF source | 1.70 MHz | ss_cold | at least 1 MHz | met, extracted core |
-| noise | input noise at 100 kHz, +-10 nA | 83.5 fA/rtHz | ss_hot, -10 nA | at most 200 | met, extracted core |
-| noise_no_dc | input noise at 100 kHz, no DC (stretch) | 70.0 fA/rtHz | ss_hot | at most 100 | met, extracted core |
-| thd | THD at 100 kHz, 0.5 Vpp out | -87.3 dB | ff_cold, -10 nA | at most -60 dB | met, extracted core |
-| low_corner | lower -3 dB, -10 to +10 nA | 1013 Hz | ff_cold, -10 nA | at most 2000 Hz | met, extracted core |
-| gain_flatness | 100 kHz gain move across +-10 nA | 0.176 % | ff_cold | at most 1 % | met, extracted core |
-| power | supply power with IREF, 3.3 V | 3.19 mW | tt | at most 6 mW | met, extracted core |
-| model | model against transistors at 100 kHz | 0.015 dB | ff_cold | at most 0.5 dB | met, model against extracted core |
-| function_tt | transient gain after power-up, +10 nA | 0.992 MOhm | tt | 0.8 to 1.2 | met, extracted core |
-| function | the same at every corner | 0.884 MOhm | ff_cold | 0.8 to 1.2 | met, extracted core |
-| gain_mismatch | gain, 20 mismatch samples | 0.992 MOhm | tt | 0.8 to 1.2 | met, extracted core |
-| thd_mismatch | THD at +10 nA, 10 samples | -98.2 dB | tt | at most -60 dB | met, extracted core |
-| low_corner_mismatch | lower corner at +-10 nA, 10 samples | 1048 Hz | ff_cold, -10 nA | at most 2000 Hz | met, extracted core |
-| pm_integrator | integrator loop, 5 pF source | 88.6 deg | ff_cold | at least 45 | met, extracted core |
-| pm_differentiator | differentiator loop | 78.1 deg | ff_cold | at least 45 | met, extracted core |
-| pm_vcm | mid-rail buffer loop | 87.9 deg | ff_cold | at least 45 | met, extracted core |
-| pm_reset | reset loop at -10, 0, +10 nA | 64.7 deg | ff_cold, 0 nA | at least 45 | met, extracted core |
-| pm_core | drawn core's amplifier loop alone | 88.6 deg | ff_cold | at least 45 | met, extracted core |
-| pm_integrator_nosensor | integrator loop, no sensor | 103.4 deg | ss_hot | at least 45 | met, extracted core |
-| pm_vcm_servo | mid-rail replica servo loop | 71.3 deg | ff_cold | at least 45 | met, extracted core |
-| vint_offset | VINT - VCM at the operating point, 20 samples | 139 mV | tt | at most 150 mV | met, extracted core |
-| settle | power-up until VINT within 0.25 V, ramps of 10 us, 1 ms, 10 ms, +-10 nA | 3.67 ms | ss_hot, +10 nA, 10 us | at most 5 ms | met, extracted core |
-| settle_mismatch | the same, 8 samples at ss_hot, +10 nA, 1 ms ramp | 3.81 ms | ss_hot | at most 5 ms | met, extracted core |
-| dc_range | VINT - VCM at the operating point with +-30 nA | 42 mV | ss_hot, -30 nA | at most 250 mV | met, extracted core |
-| dc_range_sweep_up | largest VINT - VCM, DC input swept from -30 to +30 nA | 42 mV | ss_hot | at most 250 mV | met, extracted core |
-| dc_range_sweep_down | the same, swept from +30 to -30 nA | 42 mV | ss_hot | at most 250 mV | met, extracted core |
-| vcm_wake | EN rising until VCM within 0.15 V of VDD/2 | 2.9 us | ff_cold | at most 50 us | met, schematic (vcm) |
-| psrr_vcm_1k | (OUT - VCM)/VDD at 1 kHz, -10, 0, +10 nA | -62.4 dB | ss_cold, -10 nA | at most -60 dB | met, extracted core |
-| psrr_vcm_100k | (OUT - VCM)/VDD at 100 kHz, -10, 0, +10 nA | -66.9 dB | ss_cold, -10 nA | at most -60 dB | met, extracted core |
-| recovery | DC steps 0, +10, 0, -10, 0 nA | 3.92 ms | ss_hot | at most 5 ms | met, extracted core |
-| thd_swing | output swing of the THD runs | 0.500 V | every corner | 0.49 to 0.51 V | met, extracted core |
-| enable_wake | EN low for 1 ms, then high, until VINT within 0.25 V | 4.22 ms | ss_hot, +10 nA | at most 5 ms | met, extracted core |
-| enable_off_current | supply current of the IP with EN low | 17.6 nA | ss_hot, -10 nA | at most 1 uA | met, extracted core |
-| thd_trim | THD at codes 0 and 7 | -96.7 dB | ss_cold, code 0 | at most -60 dB | met, extracted core |
-| trim_step | smallest step between adjacent codes | 3.05 % | ff_cold | at least 1.5 % | met, extracted core |
-| trim_step_max | largest step between adjacent codes | 4.24 % | ss_hot | at most 6 % | met, extracted core |
-| trim_best | gain at the best code | 0.978 MOhm | ff_cold, code 7 | 0.97 to 1.03 | met, extracted core |
-| trim_default | gain with every trim pin open against code 4 | 3e-8 % | ss_cold | at most 0.5 % | met, extracted core |
-| model_gain | the model's own 100 kHz gain | 0.886 MOhm | ff_cold | 0.8 to 1.2 | met, model |
-| model_recovery | model against transistors, settling after +10 nA | 1.53 ms | tt | at most 1 ms | not met, pending |
+| gain | transimpedance at 100 kHz | 1.112 MOhm (0.891 to 1.112) | ss_hot | 0.8 to 1.2 | met, every block extracted |
+| bandwidth | upper -3 dB, 5 pF source | 1.69 MHz | ss_cold | at least 1 MHz | met, every block extracted |
+| noise | input noise at 100 kHz, +-10 nA | 83.4 fA/rtHz | ss_hot, -10 nA | at most 200 | met, every block extracted |
+| noise_no_dc | input noise at 100 kHz, no DC (stretch) | 69.9 fA/rtHz | ss_hot | at most 100 | met, every block extracted |
+| thd | THD at 100 kHz, 0.5 Vpp out | -87.4 dB | ff_cold, -10 nA | at most -60 dB | met, every block extracted |
+| low_corner | lower -3 dB, -10 to +10 nA | 955 Hz | ff_cold, -10 nA | at most 2000 Hz | met, every block extracted |
+| gain_flatness | 100 kHz gain move across +-10 nA | 0.176 % | ff_cold | at most 1 % | met, every block extracted |
+| power | supply power with IREF, 3.3 V | 3.20 mW | tt, +10 nA | at most 6 mW | met, every block extracted |
+| model | model against transistors at 100 kHz | 0.0145 dB | ff_cold | at most 0.5 dB | met, model against every block extracted |
+| function_tt | transient gain after power-up, +10 nA | 0.999 MOhm | tt, +10 nA | 0.8 to 1.2 | met, every block extracted |
+| function | the same at every corner | 1.11 MOhm | ss_hot, +10 nA | 0.8 to 1.2 | met, every block extracted |
+| gain_mismatch | gain, 20 mismatch samples | 0.998 MOhm | tt, sample 12 | 0.8 to 1.2 | met, every block extracted |
+| thd_mismatch | THD at +10 nA, 10 samples | -98.7 dB | tt, +10 nA, sample 4 | at most -60 dB | met, every block extracted |
+| low_corner_mismatch | lower corner at +-10 nA, 10 samples | 977 Hz | ff_cold, -10 nA, sample 10 | at most 2000 Hz | met, every block extracted |
+| pm_integrator | integrator loop, 5 pF source | 88.7 deg | ff_cold | at least 45 | met, every block extracted |
+| pm_differentiator | differentiator loop | 78.1 deg | ff_cold | at least 45 | met, every block extracted |
+| pm_vcm | mid-rail buffer loop | 87.9 deg | ff_cold | at least 45 | met, every block extracted |
+| pm_reset | reset loop at -10, 0, +10 nA | 59.5 deg | ff_cold, 0 nA | at least 45 | met, every block extracted |
+| pm_core | drawn core's amplifier loop alone | 88.6 deg | ff_cold | at least 45 | met, extracted core alone |
+| pm_differentiator_block | drawn differentiator's amplifier loop alone | 78.6 deg | ff_cold | at least 45 | met, extracted differentiator alone |
+| pm_vcm_block | drawn mid-rail buffer's loop alone | 88.0 deg | ff_cold | at least 45 | met, extracted mid-rail alone |
+| bias_accuracy | bias outputs against the current into IREF | 0.238 % | ff_cold | at most 10 % | met, extracted bias alone |
+| pm_integrator_nosensor | integrator loop, no sensor | 105 deg | ss_hot | at least 45 | met, every block extracted |
+| pm_vcm_servo | mid-rail replica servo loop | 73.9 deg | ff_cold | at least 45 | met, every block extracted |
+| vint_offset | VINT - VCM at the operating point, 20 samples | 83.8 mV | tt, sample 8 | at most 150 mV | met, every block extracted |
+| settle | power-up until VINT within 0.25 V, ramps of 10 us, 1 ms, 10 ms, +-10 nA | 3.99 ms | ss_hot, +10 nA, 10 us | at most 5 ms | met, every block extracted |
+| settle_mismatch | the same, 8 samples at ss_hot, +10 nA, 1 ms ramp | 3.71 ms | ss_hot, +10 nA, 1 ms, sample 4 | at most 5 ms | met, every block extracted |
+| dc_range | VINT - VCM at the operating point with +-30 nA | 31.2 mV | ss_hot, -30 nA | at most 250 mV | met, every block extracted |
+| dc_range_sweep_up | largest VINT - VCM, DC input swept from -30 to +30 nA | 31.2 mV | ss_hot | at most 250 mV | met, every block extracted |
+| dc_range_sweep_down | the same, swept from +30 to -30 nA | 31.2 mV | ss_hot | at most 250 mV | met, every block extracted |
+| vcm_wake | EN rising until VCM within 0.15 V of VDD/2 | 2.86 us | tt, 1 ms | at most 50 us | met, every block extracted |
+| psrr_vcm_1k | (OUT - VCM)/VDD at 1 kHz, -10, 0, +10 nA | -60.9 dB | ss_cold, -10 nA | at most -60 dB | met, every block extracted |
+| psrr_vcm_100k | (OUT - VCM)/VDD at 100 kHz, -10, 0, +10 nA | -67.3 dB | ss_cold, -10 nA | at most -60 dB | met, every block extracted |
+| recovery | DC steps 0, +10, 0, -10, 0 nA | 3.66 ms | ss_hot | at most 5 ms | met, every block extracted |
+| thd_swing | output swing of the THD runs | 0.500 V | every corner | 0.49 to 0.51 V | met, every block extracted |
+| enable_wake | EN low for 1 ms, then high, until VINT within 0.25 V | 4.04 ms | ss_hot, +10 nA | at most 5 ms | met, every block extracted |
+| enable_off_current | supply current of the IP with EN low | 0.0176 uA | ss_hot, -10 nA | at most 1 uA | met, every block extracted |
+| thd_trim | THD at codes 0 and 7 | -96.9 dB | ss_cold, code 0 | at most -60 dB | met, every block extracted |
+| trim_step | smallest step between adjacent codes | 3.07 % | ff_cold | at least 1.5 % | met, every block extracted |
+| trim_step_max | largest step between adjacent codes | 4.27 % | ss_hot | at most 6 % | met, every block extracted |
+| trim_best | gain at the best code | 0.985 MOhm | ff_cold | 0.97 to 1.03 | met, every block extracted |
+| trim_default | gain with every trim pin open against code 4 | 3.56e-08 % | tt | at most 0.5 % | met, every block extracted |
+| model_gain | the model's own 100 kHz gain | 1.11 MOhm | ss_hot | 0.8 to 1.2 | met, model |
+| model_recovery | model against transistors, settling after +10 nA | 1.40 ms | tt | at most 1 ms | not met, pending |
 
-pm_core comes from `signoff/intcore.toml`, which also passes DRC (no violation), LVS, extraction
-and its planted layout fault (a missing via on the IN route, caught by LVS). The rows from
-pm_integrator_nosensor down are the project's own. The two planted circuit faults of
-`signoff/abbintdiff.toml` are caught in the same run: C_D placed as eight units moves the fitted
-model's gain to 0.709 MOhm at ff_cold (row model_gain), and TRIM0 and TRIM2 on each other's
-switches make the trim fall by up to 19.5 % between codes (row trim_step). Every operating point
-of the run was found by Newton, gmin or source stepping, because the configurations switch the
-transient fallback off.
+pm_core, pm_differentiator_block, pm_vcm_block and bias_accuracy come from the drawn blocks' own
+configurations, each of which also passes DRC (no violation), LVS and extraction. The rows from
+pm_differentiator_block down are the project's own. The planted faults are caught in the same
+run. R_FD's fixed part sized 200 um short in the schematic and the layout alike (`rfd_length`)
+moves the fitted model's gain to 0.661 MOhm at ff_cold and 0.741 MOhm at tt (row model_gain).
+TRIM0 and TRIM2 crossed in the schematic and the layout (`trim_bit_order`) make the trim fall by up
+to 19.6 % between codes (row trim_step). A via left out of the IN route of the core
+(`intcore_in_via`) or of the bias mirror's gate line (`bias_mirror_via`) is found by LVS. Every
+operating point of the run was found by Newton, gmin or source stepping, because the
+configurations switch the transient fallback off.
 
 At the operating point with no DC input, V(IN) - V(VCM) is -3.9 to -0.2 mV over 20 mismatch
 samples at tt (`make plots`, 2026-12-21).
 
 The noise bench also splits the input noise by block (`scripts/noise_shares.py` on the per-device
-noise of the same run, with the extracted core's devices assigned by the nets they touch). At the
-worst case, ss_hot with -10 nA:
+noise of the same run, with the extracted core's devices assigned by the nets they touch and the
+other blocks' devices by their instance). At the worst case, ss_hot with -10 nA:
 
 | block | input-referred share at 100 kHz |
 |---|---|
 | reset branch, shot noise of the sink and source included | 63.9 fA/rtHz |
-| differentiator (R_FD and ota_diff) | 44.5 fA/rtHz |
+| differentiator (R_FD and ota_diff) | 44.2 fA/rtHz |
 | ota_int | 30.0 fA/rtHz |
-| vcm | 3.8 fA/rtHz |
-| total | 83.5 fA/rtHz |
+| vcm | 3.7 fA/rtHz |
+| total | 83.4 fA/rtHz |
 
 The crossed corners (slow and cold at 3.6 V, fast and hot at 3.0 V, typical MOS with the passives
 crossed) are recorded in `doc/crossings.rst` (`make crossings`, started 2026-12-21 10:25 on the
