@@ -63,7 +63,7 @@ def write_record(results, started):
         "but sign-off does not cover: slow MOS and cold at the high supply (ss_cold_hv, 3.6 V, -40 C),",
         "fast MOS and hot at the low supply (ff_hot_lv, 3.0 V, 85 C), and typical MOS at 3.3 V and 27 C",
         "with the passives crossed (tt_rlow_chigh, tt_rhigh_clow). The netlists are the sign-off ones:",
-        "the drawn core extracted (merged fingers) and the other blocks as schematics. Mismatch samples",
+        "every drawn block extracted (merged fingers and MIM units). Mismatch samples",
         "are left out. Every row is judged against",
         f"the specification's limit or the project's own, as in sign-off. The logs are in ``{LOGS}``.",
         "",

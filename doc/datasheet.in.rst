@@ -151,6 +151,42 @@ leave out one via, which LVS finds:
 
 @CHECKS@
 
+Layout
+------
+
+Each block is drawn from the kit's PCells by its own script in ``layout/`` and extracted by Magic
+(``make extracted``, 2026-12-21). The capacitances are the C elements of the merged netlists,
+summed per net.
+
+.. list-table::
+   :header-rows: 1
+
+   * - block
+     - size (um)
+     - matching
+     - extracted figures
+   * - intcore
+     - 446.9 x 267.8
+     - input pair in common centroid (AB, BA, BA, AB) with dummies; each translinear pair of the
+       reset block side by side in one orientation
+     - IN 170 fF of wiring, IN to VINT 2.1 fF (0.2 % of C_F)
+   * - differentiator
+     - 200.0 x 199.6
+     - C_D as 2 x 5 units in a ring of 18 dummies; ota_diff's pair in common centroid (AB over
+       BA) with dummies
+     - summing node 121 fF, of which 67 fF to VINT (0.67 % of C_D) and 2.8 fF to OUT (0.3 % of
+       C_FD)
+   * - vcm
+     - 697.9 x 642.0
+     - divider interdigitated (1 10 3 8 5 6 7 4 9 2) with end dummies; replica between two halves
+       of the follower; servo pair ABBA
+     - VCM 386 fF; no coupling past a filter section above 2.1 fF
+   * - bias
+     - 250.0 x 26.6
+     - mirror outputs split around the reference so every centroid falls on one strip, dummies at
+       both ends
+     - 12 to 35 fF on each output
+
 Curves
 ------
 

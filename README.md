@@ -191,7 +191,7 @@ tap sits 0.2 unit pitches off. The replica's fingers sit between two halves of t
 their own well, the replica's source among the output source's fingers, and the servo pair is
 ABBA. The filter nodes f1, f2 and gin and the servo output gr run between VSS shields, so no
 coupling past a filter section exceeds 2.1 fF (gr to f1). VCM carries 386 fF of wiring, and VCM
-sits 7.7 mV below VDD/2 at tt (`vcm_loop`, against 5.8 mV on the schematic).
+sits 3.9 to 5.8 mV below VDD/2 over the corners (`vcm_loop` in `make check`).
 
 The bias block (`layout/bias.py`) is one mirror row: dummy, 20 fingers, xmrst, an off finger,
 20 fingers, dummy, with the 20 drain strips of the three 10 uA outputs split five to each copy
