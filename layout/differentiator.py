@@ -303,11 +303,7 @@ def draw(sheet, labels=True):
     ports["VSS"] = ("Metal2", (WIDTH - 2.0, vss[1], WIDTH, vss[3]))
 
     # Label the ports
-    for name, (layer, box) in ports.items():
-        if labels:
-            sheet.pin(cell, layer, name, *box)
-        else:
-            pen.rect(layer, *box)
+    sheet.label(cell, ports, labels)
     return cell, ports
 
 

@@ -103,6 +103,14 @@ class Sheet:
         parent.shapes(self.layout.layer(number, 2)).insert(box)
         parent.shapes(self.layout.layer(number, 25)).insert(db.Text(name, db.Trans(box.center())))
 
+    def label(self, parent, ports, labels=True):
+        """Each port as a labelled pin, or as bare metal where the level above labels it."""
+        for name, (layer, box) in ports.items():
+            if labels:
+                self.pin(parent, layer, name, *box)
+            else:
+                self.rect(parent, layer, *box)
+
     def shapes(self, instance, layer, purpose=0):
         """Boxes of one layer inside a placed instance, in the parent's micrometres, sorted by x then y."""
         index = self.layer(layer, purpose)

@@ -424,11 +424,7 @@ def draw(sheet, labels=True):
     ports["VSS"] = ("Metal2", (0, 0, width, RAIL))
 
     # Label the ports
-    for name, (layer, box) in ports.items():
-        if labels:
-            sheet.pin(cell, layer, name, *box)
-        else:
-            sheet.rect(cell, layer, *box)
+    sheet.label(cell, ports, labels)
     return cell, ports
 
 

@@ -610,11 +610,7 @@ def draw(sheet, labels=True):
         "VDD": ("Metal2", (0.0, band_top, width, height)),
         "VSS": ("Metal2", (0.0, 0.0, width, RAIL)),
     }
-    for name, (layer, box) in ports.items():
-        if labels:
-            sheet.pin(cell, layer, name, *box)
-        else:
-            pen.rect(layer, *box)
+    sheet.label(cell, ports, labels)
     return cell, ports
 
 

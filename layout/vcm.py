@@ -427,11 +427,7 @@ def draw(sheet, labels=True):
                     size=2 * half)
         pen.rect("Metal3", spines[net] - half, y - half, block_width, y + half)
         ports[net] = ("Metal3", (block_width - 1.5, y - max(half, 0.6), block_width, y + max(half, 0.6)))
-    for name, (layer, box) in ports.items():
-        if labels:
-            sheet.pin(cell, layer, name, *box)
-        else:
-            pen.rect(layer, *box)
+    sheet.label(cell, ports, labels)
     return cell, ports
 
 
