@@ -276,7 +276,7 @@ to 19.6 % between codes (row trim_step). A via left out of the IN route of the c
 operating point of the run was found by Newton, gmin or source stepping, because the
 configurations switch the transient fallback off.
 
-At the operating point with no DC input, V(IN) - V(VCM) is -3.9 to -0.2 mV over 20 mismatch
+At the operating point with no DC input, V(IN) - V(VCM) is -3.4 to +0.3 mV over 20 mismatch
 samples at tt (`make plots`, 2026-12-21).
 
 The noise bench also splits the input noise by block (`scripts/noise_shares.py` on the per-device
