@@ -264,8 +264,11 @@ Long records on the model are kept in ``doc/model_records.rst``.
 Not met and not run
 -------------------
 
-- The model settles 1.5 ms sooner than the transistors after a 10 nA step at tt, against the
+- The model settles 1.4 ms sooner than the transistors after a 10 nA step at tt, against the
   project's own limit of 1 ms (row ``model_recovery``, in ``signoff/pending``).
+- No row covers yet the ringing of the reset loop's large-signal acquisition, the operating point
+  over mismatch at the cold corners, recovery from a 100 nA overrange, IN's input impedance or a
+  drifting DC input (design review, cases 24 to 28).
 - Noise is from ``.noise`` on the operating point. ngspice's devices are silent in transient, so
   no noise is simulated in a time-domain run.
 - The electrode's DC voltage and the curves are not rows and are not run in CI. They come from
