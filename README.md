@@ -292,8 +292,9 @@ other blocks' devices by their instance). At the worst case, ss_hot with -10 nA:
 | total | 83.4 fA/rtHz |
 
 The crossed corners (slow and cold at 3.6 V, fast and hot at 3.0 V, typical MOS with the passives
-crossed) are recorded in `doc/crossings.rst` (`make crossings`, started 2026-12-21 10:25 on the
-final cells), where every row is met except model_recovery (1.60 ms at tt_rlow_chigh). Everything
+crossed) are recorded in `doc/crossings.rst` (`make crossings`, started 2026-12-21 15:55 on the
+final cells, every block extracted), where every row is met except model_recovery (1.48 ms at
+tt_rlow_chigh). Everything
 that is not met or not built stands in `signoff/pending`, which `make check` prints at the end.
 
 ## Using the project
