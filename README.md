@@ -311,10 +311,10 @@ failing item stands in `signoff/pending`.
 | `make layout` | `build/gds/NAME.gds` of every drawn block from its layout script (needs a Python with the klayout module, `PYTHON_EXE`) |
 | `make extracted` | Magic's extraction of every drawn block and its merged netlist, `build/extracted/NAME.merged.spice` |
 | `make picture` | `doc/NAME.png` of every drawn block from its GDS |
-| `make crossings` | each block's short benches at the crossed corners, recorded in `doc/crossings.rst` (outside CI, about an hour) |
+| `make crossings` | each block's short benches at the crossed corners, recorded in `doc/crossings.rst` (outside CI, about 20 minutes) |
 | `make model` | the Verilog-A model, `build/model/abbintdiff.osdi`, with OpenVAF |
-| `make model-records` | the model's response from 10 Hz to 100 MHz and its DC-step recovery at every corner, recorded in `doc/model_records.rst` (outside CI, about 10 minutes) |
-| `make plots` | the datasheet's curves (`doc/*.png`) and the electrode's DC voltage over mismatch (outside CI, about 20 minutes); it installs matplotlib from PyPI into `build/venv` |
+| `make model-records` | the model's response from 10 Hz to 100 MHz and its DC-step recovery at every corner, recorded in `doc/model_records.rst` (outside CI, about 5 minutes) |
+| `make plots` | the datasheet's curves (`doc/*.png`) and the electrode's DC voltage over mismatch (outside CI, about 10 minutes); it installs matplotlib from PyPI into `build/venv` |
 | `make datasheet` | `doc/datasheet.rst` from `doc/datasheet.in.rst`, the reports of the last `make check` and the runs of `make plots` |
 | `make check` | the test command: the unit tests, the layout and its extraction, then `signoff run` on each configuration in `signoff/`, then the pending list |
 
