@@ -111,6 +111,16 @@ class Sheet:
             else:
                 self.rect(parent, layer, *box)
 
+    def rail(self, parent, tap, y, width, height=2.4):
+        """A supply rail of Metal1 and Metal2 over a tap bar across the block, vias every 5 um."""
+        self.place(parent, self.device(tap, w=f"{width - 0.6:.3f}u", l=f"{height - 0.6:.3f}u"), 0.3, y + 0.3)
+        self.rect(parent, "Metal1", 0, y, width, y + height)
+        self.rect(parent, "Metal2", 0, y, width, y + height)
+        x = 2.0
+        while x < width - 1.0:
+            self.via(parent, "Metal1", "Metal2", x, y + height / 2, 2, 2)
+            x += 5.0
+
     def shapes(self, instance, layer, purpose=0):
         """Boxes of one layer inside a placed instance, in the parent's micrometres, sorted by x then y."""
         index = self.layer(layer, purpose)

@@ -245,13 +245,7 @@ def draw(sheet, labels=True):
 
     # Lay the rails over their taps
     for y, tap in ((0.0, "ptap1"), (rail_y, "ntap1")):
-        sheet.place(cell, sheet.device(tap, w=f"{width - 0.6:.3f}u", l=f"{RAIL - 0.6:.3f}u"), 0.3, y + 0.3)
-        sheet.rect(cell, "Metal1", 0, y, width, y + RAIL)
-        sheet.rect(cell, "Metal2", 0, y, width, y + RAIL)
-        x = 2.0
-        while x < width - 1.0:
-            sheet.via(cell, "Metal1", "Metal2", x, y + RAIL / 2, 2, 2)
-            x += 5.0
+        sheet.rail(cell, tap, y, width, RAIL)
 
     # Ring the input pair: ptap on VSS round ntap on TAIL, an ntap strip between the row pairs
     sheet.ring(cell, "ptap1", PAIR_X, PAIR_Y, pair_x2, pair_y2)

@@ -151,7 +151,7 @@ summed per net (`make extracted` of 2026-12-21).
 
 | block | size (um) | row on the block alone | wiring capacitance |
 |---|---|---|---|
-| intcore | 446.9 x 267.8 | `pm_core` | 4.4 pF |
+| intcore | 446.9 x 267.8 | `pm_core` | 3.9 pF |
 | differentiator | 200.0 x 199.6 | `pm_differentiator_block` | 0.9 pF |
 | vcm | 697.9 x 642.0 | `pm_vcm_block` | 17.8 pF |
 | bias | 250.0 x 26.6 | `bias_accuracy` | 0.4 pF |
