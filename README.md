@@ -210,7 +210,7 @@ the neighbouring output's track.
 ## Results
 
 Every figure below comes from the clean-clone `.ci/run` of 2026-12-21 on the final cells (`signoff
-run` on `signoff/abbintdiff.toml` and on each drawn block's configuration, 971 s of wall time on 8
+run` on `signoff/abbintdiff.toml` and on each drawn block's configuration, 974 s of wall time on 8
 cores, the same figures as `make check` in the working tree),
 at the four corners: tt (3.3 V, 27 C), ss_hot (3.0 V, 85 C, R and C high), ss_cold (3.0 V, -40 C,
 R and C high) and ff_cold (3.6 V, -40 C, R and C low). The channel runs every block as its
