@@ -81,7 +81,9 @@ Pins
      - output
      - analog
      - VDD/2, buffered and filtered; returns the sensor (counter electrode) and references the next
-       stage, which should take OUT against it
+       stage, which should take OUT against it. Add no capacitor to VCM: its buffer is compensated
+       for the sensor's return and the channel's own load, and a decoupling capacitor takes its
+       phase margin below 45 degrees
    * - IREF
      - input
      - current
@@ -122,6 +124,8 @@ Every figure below holds for these conditions unless a row names others.
      - 150 fF from IN to VSS
    * - load
      - 10 pF from OUT to VSS
+   * - VCM load
+     - the sensor's return and a next stage's input; no decoupling capacitor
    * - trim
      - code 4 unless a row names another
 

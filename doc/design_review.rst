@@ -336,3 +336,9 @@ its severity, the fix now in the design, and the run that covers it.
      - THD swing lost while the current drifts
      - Open.
      - None yet.
+   * - 29
+     - A decoupling capacitor on VCM brings the buffer's output pole down to its crossover; pm_vcm
+       falls below 45 degrees.
+     - the documents did not forbid it
+     - Documents only: pin tables and operating conditions forbid it.
+     - None; still fails.

@@ -33,7 +33,7 @@ i_s || 5p        |                              |                               
 |---|---|---|
 | IN | input | electrode, held at VCM by the integrator |
 | OUT | output | VCM + 1 MOhm x i_in, drives 10 pF |
-| VCM | output | buffered mid-rail for the counter electrode (the sensor's return) and the next stage |
+| VCM | output | buffered mid-rail for the counter electrode (the sensor's return) and the next stage. Add no capacitor to VCM: its buffer is compensated for the sensor's return and the channel's own load, and a decoupling capacitor takes its phase margin below 45 degrees |
 | IREF | input | 10 uA reference current, sunk by the IP |
 | EN | input | high: on; low: every branch off and IREF held low |
 | TRIM2, TRIM1, TRIM0 | input | static gain trim, R_FD = 85.6 kOhm + 3.6 kOhm x code, code 4 (100 kOhm) when the pins are open |
