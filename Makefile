@@ -5,7 +5,7 @@ CORNER ?= tt
 PYTHON_EXE ?= python3
 
 .DEFAULT_GOAL := function
-.PHONY: inputs function sim check unit netlists layout extracted picture crossings model model-records plots datasheet pending clean
+.PHONY: inputs function sim check unit netlists layout extracted ties picture crossings model model-records plots datasheet pending clean
 
 # everything a simulation reads
 inputs: model netlists layout extracted
@@ -79,6 +79,10 @@ build/extracted/%.merged.spice: build/gds/%.gds build/netlist/%.spice scripts/me
 	signoff extract layout/magic.toml $*
 	python3 scripts/merge_parallel.py build/extracted/$*.spice $@
 
+# substrate tie reach of every part of N+ active, which the kit's LU.b flags only for a whole shape
+ties: layout
+	$(PYTHON_EXE) scripts/tie_reach.py $(GDS)
+
 # pictures of the drawn blocks for the datasheet
 picture: layout
 	@for block in $(BLOCKS); do \
@@ -96,9 +100,10 @@ unit:
 	python3 tests/test_model_fit.py
 	python3 tests/test_datasheet.py
 	python3 tests/test_datasheet_plots.py
+	$(PYTHON_EXE) tests/test_tie_reach.py
 
 # whole sign-off of every configuration, then the open rows
-check: unit inputs
+check: unit inputs ties
 	@for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  signoff run $$config || exit $$?; \

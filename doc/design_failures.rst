@@ -478,3 +478,8 @@ Layout rules met in the new blocks
 - The larger reset loop filter left N+ more than 20 um from a tie (LU.b), and the new tap rows
   ended too close to the thick oxide's edge (TGO.a). Tap rows were added after the fifth diode
   row and above the outputs, 0.3 um inside the oxide.
+- The top edge of ota_int's 100 um sink filter capacitor lay 21.5 um from the tap under the sink's
+  VSS rail (LU.b, `make ties` of 2026-12-24 on the earlier layout). The kit's deck flags an N+
+  shape only when all of it is beyond reach, so the signoff DRC passed it. A ptap bar now runs over
+  the capacitor's gate bar, joined to the rail down the left edge, and `make ties` measures every
+  part of N+ active on each drawn block.

@@ -164,6 +164,8 @@ def draw_sink(sheet, cell, base, pd_y, pc_y):
         sheet.rect(cell, "Metal1", strip[0], vss_y + RAIL - 0.1, strip[2], cap_y)
     cap_bar = sheet.gate_bar(cell, xmcn, "top")
 
+    tie_y = cap_bar[3] + 0.7  # substrate tie over the capacitor, drawn below
+
     # NC from XMP to the resistor and the cascode gate
     nc_y = p_y + 4.6
     nc_x = nc_bar[0] - 0.8
@@ -184,10 +186,16 @@ def draw_sink(sheet, cell, base, pd_y, pc_y):
     sheet.stack(cell, "Metal1", "Metal3", ng_x, cap_bar_y, size=0.6)
 
     # Filter resistor above the capacitor, both ends at its foot
-    rf_x, rf_y = ND_X - 0.25, cap_bar[3] + 2.6
+    rf_x, rf_y = ND_X - 0.25, tie_y + TAP + 2.6
     rf = sheet.place(cell, sheet.device("rppd", w="0.5u", l=f"{stripe(3840, 63):g}u", b=63), rf_x, rf_y)
     rf_nd, rf_ng = (midpoint(box) for box in sorted(sheet.shapes(rf, "Metal1")))
     sheet.rect(cell, "Metal1", rf_ng[0] - 0.23, cap_bar[1], rf_ng[0] + 0.23, rf_ng[1] + 0.15)
+
+    # Tie the substrate over the capacitor, whose top edge is 21.5 um from the rail's tap (LU.b);
+    # the bar stops 0.5 um short of the NG link and joins the rail down the left edge
+    tie_end = rf_ng[0] - 0.23 - 0.5
+    sheet.place(cell, sheet.device("ptap1", w=f"{tie_end - 0.3:.3f}u", l=f"{TAP:.3f}u"), 0.3, tie_y)
+    sheet.rect(cell, "Metal1", 0.3, vss_y + RAIL - 0.1, 1.3, tie_y + TAP)
 
     # ND from the resistor end under the row to the diode and up to the filter
     nd_y = nd_end[1] - 1.2

@@ -146,15 +146,20 @@ array helpers in `layout/draw.py`). Each block has a configuration of its own in
 checks DRC, LVS and extraction and holds one row on that block alone, and the channel
 configuration simulates the four extracted netlists together. `make extracted` merges each
 extraction's parallel MOS fingers and parallel MIM units (all wiring capacitance kept), so that the
-channel's transients fit in CI. The figures in this section are the C elements of those netlists,
-summed per net (`make extracted` of 2026-12-21).
+channel's transients fit in CI. The wiring capacitances in this section are the C elements of
+those netlists, summed per net (`make extracted` of 2026-12-21).
 
-| block | size (um) | row on the block alone | wiring capacitance |
-|---|---|---|---|
-| intcore | 446.9 x 267.8 | `pm_core` | 3.9 pF |
-| differentiator | 200.0 x 199.6 | `pm_differentiator_block` | 0.9 pF |
-| vcm | 697.9 x 642.0 | `pm_vcm_block` | 17.8 pF |
-| bias | 250.0 x 26.6 | `bias_accuracy` | 0.4 pF |
+The kit's DRC deck flags an N+ active shape under LU.b only when no part of it lies within 20 um of
+a substrate tie, so a long device can pass with its far end out of reach. `make ties`, which `make
+check` runs, measures the farthest point of every N+ active from a tie on each block and fails
+above 20 um. The last column is its figure (`make ties` of 2026-12-24).
+
+| block | size (um) | row on the block alone | wiring capacitance | N+ active to a tie |
+|---|---|---|---|---|
+| intcore | 446.9 x 267.8 | `pm_core` | 3.9 pF | 14.1 um |
+| differentiator | 200.0 x 199.6 | `pm_differentiator_block` | 0.9 pF | 11.3 um |
+| vcm | 697.9 x 642.0 | `pm_vcm_block` | 17.8 pF | 12.3 um |
+| bias | 250.0 x 26.6 | `bias_accuracy` | 0.4 pF | 10.5 um |
 
 intcore (ota_int, C_F and the reset block) is drawn by `layout/intcore.py` from the leaf scripts
 `layout/ota_int.py` and `layout/reset.py`. The input pair is four units of 30 fingers a side in a
@@ -162,7 +167,7 @@ common-centroid pattern (AB, BA, BA, AB) with dummies at the row ends, inside an
 tail and a ptap ring on VSS. The mirror pair is interleaved with dummies. The tail's cascodes sit
 in their own row under the bias row, with an ntap between the two, and the filtered sink is placed
 above the VDD rail with its own VSS rail, which a Metal3 riser on the left edge joins to the bottom
-one. C_F is the 25.8 um cmim unit that C_D uses ten times, with its bottom plate on VINT. Each
+one. A ptap bar over the sink's filter capacitor keeps its top edge within reach of a tie. C_F is the 25.8 um cmim unit that C_D uses ten times, with its bottom plate on VINT. Each
 translinear pair of the reset block (follower with the reset source device, diode with the reset
 sink) sits side by side in one orientation, the two gate filters are identical and side by side,
 and the reset devices sit in their own guard rings next to the IN port. The loop filter's pair sits
@@ -311,13 +316,14 @@ failing item stands in `signoff/pending`.
 | `make sim BENCH=ac CORNER=ff_cold` | one bench at one corner, after the same builds |
 | `make layout` | `build/gds/NAME.gds` of every drawn block from its layout script (needs a Python with the klayout module, `PYTHON_EXE`) |
 | `make extracted` | Magic's extraction of every drawn block and its merged netlist, `build/extracted/NAME.merged.spice` |
+| `make ties` | the farthest point of N+ active from a substrate tie on every drawn block, against LU.b's 20 um |
 | `make picture` | `doc/NAME.png` of every drawn block from its GDS |
 | `make crossings` | each block's short benches at the crossed corners, recorded in `doc/crossings.rst` (outside CI, about 20 minutes) |
 | `make model` | the Verilog-A model, `build/model/abbintdiff.osdi`, with OpenVAF |
 | `make model-records` | the model's response from 10 Hz to 100 MHz and its DC-step recovery at every corner, recorded in `doc/model_records.rst` (outside CI, about 5 minutes) |
 | `make plots` | the datasheet's curves (`doc/*.png`) and the electrode's DC voltage over mismatch (outside CI, about 10 minutes); it installs matplotlib from PyPI into `build/venv` |
 | `make datasheet` | `doc/datasheet.rst` from `doc/datasheet.in.rst`, the reports of the last `make check` and the runs of `make plots` |
-| `make check` | the test command: the unit tests, the layout and its extraction, then `signoff run` on each configuration in `signoff/`, then the pending list |
+| `make check` | the test command: the unit tests, the layout, its tie reach and its extraction, then `signoff run` on each configuration in `signoff/`, then the pending list |
 
 The benches are plain ngspice decks in `benches/`, and every cell is a hand-written subcircuit in
 `cells/`. The limits in `signoff/*.limits.toml` are locked copies and are never edited.
