@@ -160,7 +160,8 @@ Layout
 
 Each block is drawn from the kit's PCells by its own script in ``layout/`` and extracted by Magic
 (``make extracted``, 2026-12-21). The capacitances are the C elements of the merged netlists,
-summed per net.
+summed per net. Every part of N+ active lies within 14.1 um of a substrate tie in every block,
+against the 20 um of the kit's LU.b (``make ties``, 2026-12-24).
 
 .. list-table::
    :header-rows: 1

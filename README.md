@@ -214,8 +214,8 @@ the neighbouring output's track.
 
 ## Results
 
-Every figure below comes from the clean-clone `.ci/run` of 2026-12-21 on the final cells (`signoff
-run` on `signoff/abbintdiff.toml` and on each drawn block's configuration, 974 s of wall time on 8
+Every figure below comes from the clean-clone `.ci/run` of 2026-12-24 on the final cells (`signoff
+run` on `signoff/abbintdiff.toml` and on each drawn block's configuration, 802 s of wall time on 8
 cores, the same figures as `make check` in the working tree),
 at the four corners: tt (3.3 V, 27 C), ss_hot (3.0 V, 85 C, R and C high), ss_cold (3.0 V, -40 C,
 R and C high) and ff_cold (3.6 V, -40 C, R and C low). The channel runs every block as its
@@ -238,8 +238,8 @@ depends on the layout. The routes between the blocks are not drawn yet and carry
 | function_tt | transient gain after power-up, +10 nA | 0.999 MOhm | tt, +10 nA | 0.8 to 1.2 | met, every block extracted |
 | function | the same at every corner | 1.11 MOhm | ss_hot, +10 nA | 0.8 to 1.2 | met, every block extracted |
 | gain_mismatch | gain, 20 mismatch samples | 0.998 MOhm | tt, sample 12 | 0.8 to 1.2 | met, every block extracted |
-| thd_mismatch | THD at +10 nA, 10 samples | -98.7 dB | tt, +10 nA, sample 4 | at most -60 dB | met, every block extracted |
-| low_corner_mismatch | lower corner at +-10 nA, 10 samples | 977 Hz | ff_cold, -10 nA, sample 10 | at most 2000 Hz | met, every block extracted |
+| thd_mismatch | THD at +10 nA, 10 samples | -98.5 dB | tt, +10 nA, sample 4 | at most -60 dB | met, every block extracted |
+| low_corner_mismatch | lower corner at +-10 nA, 10 samples | 978 Hz | ff_cold, -10 nA, sample 1 | at most 2000 Hz | met, every block extracted |
 | pm_integrator | integrator loop, 5 pF source | 88.7 deg | ff_cold | at least 45 | met, every block extracted |
 | pm_differentiator | differentiator loop | 78.1 deg | ff_cold | at least 45 | met, every block extracted |
 | pm_vcm | mid-rail buffer loop | 87.9 deg | ff_cold | at least 45 | met, every block extracted |
@@ -250,9 +250,9 @@ depends on the layout. The routes between the blocks are not drawn yet and carry
 | bias_accuracy | bias outputs against the current into IREF | 0.238 % | ff_cold | at most 10 % | met, extracted bias alone |
 | pm_integrator_nosensor | integrator loop, no sensor | 105 deg | ss_hot | at least 45 | met, every block extracted |
 | pm_vcm_servo | mid-rail replica servo loop | 73.9 deg | ff_cold | at least 45 | met, every block extracted |
-| vint_offset | VINT - VCM at the operating point, 20 samples | 83.8 mV | tt, sample 8 | at most 150 mV | met, every block extracted |
+| vint_offset | VINT - VCM at the operating point, 20 samples | 58.4 mV | tt, sample 15 | at most 150 mV | met, every block extracted |
 | settle | power-up until VINT within 0.25 V, ramps of 10 us, 1 ms, 10 ms, +-10 nA | 3.99 ms | ss_hot, +10 nA, 10 us | at most 5 ms | met, every block extracted |
-| settle_mismatch | the same, 8 samples at ss_hot, +10 nA, 1 ms ramp | 3.71 ms | ss_hot, +10 nA, 1 ms, sample 4 | at most 5 ms | met, every block extracted |
+| settle_mismatch | the same, 8 samples at ss_hot, +10 nA, 1 ms ramp | 3.75 ms | ss_hot, +10 nA, 1 ms, sample 4 | at most 5 ms | met, every block extracted |
 | dc_range | VINT - VCM at the operating point with +-30 nA | 31.2 mV | ss_hot, -30 nA | at most 250 mV | met, every block extracted |
 | dc_range_sweep_up | largest VINT - VCM, DC input swept from -30 to +30 nA | 31.2 mV | ss_hot | at most 250 mV | met, every block extracted |
 | dc_range_sweep_down | the same, swept from +30 to -30 nA | 31.2 mV | ss_hot | at most 250 mV | met, every block extracted |
@@ -283,7 +283,7 @@ operating point of the run was found by Newton, gmin or source stepping, because
 configurations switch the transient fallback off.
 
 At the operating point with no DC input, V(IN) - V(VCM) is -3.4 to +0.3 mV over 20 mismatch
-samples at tt (`make plots`, 2026-12-21).
+samples at tt (`make plots`, 2026-12-24).
 
 The noise bench also splits the input noise by block (`scripts/noise_shares.py` on the per-device
 noise of the same run, with the extracted core's devices assigned by the nets they touch and the
