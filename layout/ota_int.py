@@ -191,8 +191,8 @@ def draw_sink(sheet, cell, base, pd_y, pc_y):
     rf_nd, rf_ng = (midpoint(box) for box in sorted(sheet.shapes(rf, "Metal1")))
     sheet.rect(cell, "Metal1", rf_ng[0] - 0.23, cap_bar[1], rf_ng[0] + 0.23, rf_ng[1] + 0.15)
 
-    # Tie the substrate over the capacitor, whose top edge is 21.5 um from the rail's tap (LU.b);
-    # the bar stops 0.5 um short of the NG link and joins the rail down the left edge
+    # Tie the substrate over the capacitor, whose top edge is 21.5 um from the rail's tap (LU.b).
+    # The bar stops 0.5 um short of the NG link and joins the rail down the left edge.
     tie_end = rf_ng[0] - 0.23 - 0.5
     sheet.place(cell, sheet.device("ptap1", w=f"{tie_end - 0.3:.3f}u", l=f"{TAP:.3f}u"), 0.3, tie_y)
     sheet.rect(cell, "Metal1", 0.3, vss_y + RAIL - 0.1, 1.3, tie_y + TAP)
