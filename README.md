@@ -164,17 +164,18 @@ above 20 um. The last column is its figure (`make ties` of 2026-12-24).
 intcore (ota_int, C_F and the reset block) is drawn by `layout/intcore.py` from the leaf scripts
 `layout/ota_int.py` and `layout/reset.py`. The input pair is four units of 30 fingers a side in a
 common-centroid pattern (AB, BA, BA, AB) with dummies at the row ends, inside an ntap ring on its
-tail and a ptap ring on VSS. The mirror pair is interleaved with dummies. The tail's cascodes sit
-in their own row under the bias row, with an ntap between the two, and the filtered sink is placed
+tail and a ptap ring on VSS. The mirror pair is interleaved with dummies. The tail's cascodes sit in
+their own row under the bias row, with an ntap between the two, and the filtered sink is placed
 above the VDD rail with its own VSS rail, which a Metal3 riser on the left edge joins to the bottom
-one. A ptap bar over the sink's filter capacitor keeps its top edge within reach of a tie. C_F is the 25.8 um cmim unit that C_D uses ten times, with its bottom plate on VINT. Each
-translinear pair of the reset block (follower with the reset source device, diode with the reset
-sink) sits side by side in one orientation, the two gate filters are identical and side by side,
-and the reset devices sit in their own guard rings next to the IN port. The loop filter's pair sits
-side by side in its own well, its diodes are ten rows of units with xnd1 beside xnd2, and each
-output sits under its own diode. intcore keeps a VCMF pin for ota_int's + input, which the top
-level and every bench join to VCM. The extracted coupling between IN and VINT is 2.1 fF (0.2 % of
-C_F), and IN carries 170 fF of wiring capacitance, most of it the input pair's gate routes.
+one. A ptap bar over the sink's filter capacitor keeps its top edge within reach of a tie. C_F is
+the 25.8 um cmim unit that C_D uses ten times, with its bottom plate on VINT. Each translinear pair
+of the reset block (follower with the reset source device, diode with the reset sink) sits side by
+side in one orientation, the two gate filters are identical and side by side, and the reset devices
+sit in their own guard rings next to the IN port. The loop filter's pair sits side by side in its
+own well, its diodes are ten rows of units with xnd1 beside xnd2, and each output sits under its own
+diode. intcore keeps a VCMF pin for ota_int's + input, which the top level and every bench join to
+VCM. The extracted coupling between IN and VINT is 2.1 fF (0.2 % of C_F), and IN carries 170 fF of
+wiring capacitance, most of it the input pair's gate routes.
 
 The differentiator (`layout/differentiator.py` with the leaf `layout/ota_diff.py`) places C_D as
 2 x 5 units inside a ring of 18 dummy units on one VINT plate, which reaches the left edge as the
